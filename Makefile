@@ -1,0 +1,47 @@
+# WHELO build and checks
+SHELL := /bin/bash
+CELLS := whelo_bias whelo_dac whelo_core whelo_div16
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists lo check test-measure signoff clean design-benches
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# main job: the macro at typical
+lo: netlists
+	signoff sim signoff/whelo.toml lo --corner tt
+
+# tests of the measurement package, then every configuration
+check: netlists test-measure signoff
+
+test-measure:
+	tclsh tests/run.tcl
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# design benches of review findings R1 and R3, recorded under runs/
+DESIGN_BENCHES := stage_dc bias_wake
+CORNERS := tt ss_cold ff_hot
+
+design-benches: netlists
+	@mkdir -p runs
+	@{ echo "# signoff sim of the design benches, written by make design-benches"; \
+	  for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim signoff/whelo.toml $$bench --corner $$corner || exit 1; \
+	  done; done; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}

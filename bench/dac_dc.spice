@@ -1,0 +1,73 @@
+* WHELO DAC output current at the end codes and across the MSB
+
+.include bench/fixtures.spice
+
+* Gear integration, because trapezoidal ringing on the 0 V meter reads as current error
+.options method=gear
+
+* supplies
+vdd VDD 0 {vdd}
+vlogic VLOGIC 0 {vdd}
+
+xref IREF VDD 0 whelo_iref_src
+
+* PD low throughout
+xdrv_pd 0 PD VLOGIC 0 whelo_drv
+
+* codes 0, 1, 63, 64, 126 and 127, held 200 ns each (code 0 for 400 ns)
+.param t1=400n t2=600n t3=800n t4=1000n t5=1200n edge=100p
+vcode0 code_in0 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} 0 {t5} 0 {t5+edge} {vdd})
+vcode1 code_in1 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+vcode2 code_in2 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+vcode3 code_in3 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+vcode4 code_in4 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+vcode5 code_in5 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+vcode6 code_in6 0 pwl(0 0 {t3} 0 {t3+edge} {vdd})
+xdrv0 code_in0 CODE0 VLOGIC 0 whelo_drv
+xdrv1 code_in1 CODE1 VLOGIC 0 whelo_drv
+xdrv2 code_in2 CODE2 VLOGIC 0 whelo_drv
+xdrv3 code_in3 CODE3 VLOGIC 0 whelo_drv
+xdrv4 code_in4 CODE4 VLOGIC 0 whelo_drv
+xdrv5 code_in5 CODE5 VLOGIC 0 whelo_drv
+xdrv6 code_in6 CODE6 VLOGIC 0 whelo_drv
+
+xbias IREF PD VBP VDD 0 whelo_bias
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 PD VBP ITAIL VDD 0 whelo_dac
+
+* core diode stand-in with its current meter
+vmeter ITAIL core_diode 0
+xcore core_diode core_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+save i(vmeter)
+tran 0.1n 1.4u 0 1n
+let itail = i(vmeter)*1e6
+
+* last 50 ns of each code
+meas tran itail0_ua avg itail from=350n to=400n
+meas tran itail1_ua avg itail from=550n to=600n
+meas tran itail63_ua avg itail from=750n to=800n
+meas tran itail64_ua avg itail from=950n to=1000n
+meas tran itail126_ua avg itail from=1150n to=1200n
+meas tran itail127_ua avg itail from=1350n to=1400n
+
+let step_low = itail1_ua - itail0_ua
+let step_msb = itail64_ua - itail63_ua
+let step_high = itail127_ua - itail126_ua
+let steps = vector(3)
+let steps[0] = step_low
+let steps[1] = step_msb
+let steps[2] = step_high
+let step_max = vecmax(steps)
+let step_min = vecmin(steps)
+echo "itail0_ua = $&itail0_ua"
+echo "itail1_ua = $&itail1_ua"
+echo "itail63_ua = $&itail63_ua"
+echo "itail64_ua = $&itail64_ua"
+echo "itail126_ua = $&itail126_ua"
+echo "itail127_ua = $&itail127_ua"
+echo "step_max_ua = $&step_max"
+echo "step_min_ua = $&step_min"
+.endc
+
+.end

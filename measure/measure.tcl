@@ -1,0 +1,403 @@
+# Waveform measurements for the WHELO benches
+
+package require Tcl 8.6
+
+namespace eval ::measure {
+    namespace export read_wave column difference crossings frequency lag wake \
+        code_frequencies largest_step division_ratio average settling
+    # differential swing that an edge must cross, in volts
+    variable hysteresis 0.1
+}
+
+# Waveform files
+#
+# The benches write ngspice wrdata files with wr_singlescale and wr_vecnames
+# set: a header of vector names, then one row of numbers per time point.
+# A file that stops short of the run's end, or has a short or unreadable row,
+# is refused, because a waveform cut off by a crash would otherwise measure
+# as a quiet but valid run.
+proc ::measure::read_wave {path args} {
+    set until ""
+    foreach {option value} $args {
+        switch -- $option {
+            -until { set until $value }
+            default { error "read_wave: unknown option $option" }
+        }
+    }
+    if {![file readable $path]} {
+        error "read_wave: cannot read $path" "" {MEASURE MISSING}
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "read_wave: $path is empty" "" {MEASURE TRUNCATED}
+    }
+    if {[string index $text end] ne "\n"} {
+        error "read_wave: $path ends in a partial line" "" {MEASURE TRUNCATED}
+    }
+
+    set lines [split [string trimright $text "\n"] "\n"]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [string tolower [lindex $names 0]] ne "time"} {
+        error "read_wave: $path has no header of vector names" "" {MEASURE GARBLED}
+    }
+    set width [llength $names]
+    foreach name $names {
+        set columns($name) {}
+    }
+
+    set row 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "read_wave: $path row $row has [llength $fields] fields, not $width" "" \
+                {MEASURE GARBLED}
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
+                error "read_wave: $path row $row has '$field'" "" {MEASURE GARBLED}
+            }
+            lappend columns($name) $field
+        }
+        set time [lindex $fields 0]
+        if {$time < $previous} {
+            error "read_wave: $path row $row goes back in time" "" {MEASURE GARBLED}
+        }
+        set previous $time
+    }
+    if {$row < 3} {
+        error "read_wave: $path has fewer than two time points" "" {MEASURE TRUNCATED}
+    }
+    if {$until ne "" && $previous < $until * (1.0 - 1e-6)} {
+        error "read_wave: $path stops at $previous s, before the run's end at $until s" "" \
+            {MEASURE TRUNCATED}
+    }
+
+    set wave [dict create names $names]
+    foreach name $names {
+        dict set wave columns [string tolower $name] $columns($name)
+    }
+    return $wave
+}
+
+proc ::measure::column {wave name} {
+    set key [string tolower $name]
+    if {![dict exists $wave columns $key]} {
+        error "column: no vector $name among [dict get $wave names]" "" {MEASURE MISSING}
+    }
+    return [dict get $wave columns $key]
+}
+
+proc ::measure::difference {plus minus} {
+    lmap a $plus b $minus {expr {$a - $b}}
+}
+
+# Edges
+#
+# An edge counts once the signal has gone from below level - hysteresis to
+# above level + hysteresis (rising) or back; its time is the linearly
+# interpolated crossing of the level inside that excursion. Returns a list of
+# {time direction} pairs, direction 1 for rising and -1 for falling.
+proc ::measure::crossings {time values args} {
+    variable hysteresis
+    set level 0.0
+    set band $hysteresis
+    foreach {option value} $args {
+        switch -- $option {
+            -level { set level $value }
+            -hysteresis { set band $value }
+            default { error "crossings: unknown option $option" }
+        }
+    }
+    if {[llength $time] != [llength $values]} {
+        error "crossings: [llength $time] times against [llength $values] values"
+    }
+
+    set edges {}
+    set state 0
+    set lastTime ""
+    set lastValue ""
+    set pending ""
+    foreach t $time v $values {
+        if {$lastValue ne "" && (($lastValue - $level) * ($v - $level) < 0 || $v == $level)} {
+            if {$v == $lastValue} {
+                set pending $t
+            } else {
+                set pending [expr {$lastTime + ($level - $lastValue) * ($t - $lastTime) / ($v - $lastValue)}]
+            }
+        }
+        if {$v > $level + $band} {
+            if {$state == -1 && $pending ne ""} {
+                lappend edges [list $pending 1]
+            }
+            set state 1
+            set pending ""
+        } elseif {$v < $level - $band} {
+            if {$state == 1 && $pending ne ""} {
+                lappend edges [list $pending -1]
+            }
+            set state -1
+            set pending ""
+        }
+        set lastTime $t
+        set lastValue $v
+    }
+    return $edges
+}
+
+proc ::measure::EdgeTimes {edges direction from to} {
+    set times {}
+    foreach edge $edges {
+        lassign $edge t d
+        if {$d == $direction && $t >= $from && $t <= $to} {
+            lappend times $t
+        }
+    }
+    return $times
+}
+
+# Frequency in Hz of rising edges between from and to. A waveform with fewer
+# than three rising edges there does not oscillate and reads 0.
+proc ::measure::frequency {time values {from -Inf} {to Inf}} {
+    set rising [EdgeTimes [crossings $time $values] 1 $from $to]
+    if {[llength $rising] < 3} {
+        return 0.0
+    }
+    expr {([llength $rising] - 1) / ([lindex $rising end] - [lindex $rising 0])}
+}
+
+proc ::measure::Wrap {degrees} {
+    while {$degrees > 180.0} { set degrees [expr {$degrees - 360.0}] }
+    while {$degrees <= -180.0} { set degrees [expr {$degrees + 360.0}] }
+    return $degrees
+}
+
+# Lag of Q behind I in degrees, wrapped into (-180, 180]. Each Q edge is
+# taken against the I edge of the same direction just before it, over the
+# local I period; rising and falling lags are averaged separately and then
+# together, so duty-cycle error cancels. Raises MEASURE NOOSC when I has
+# fewer than three edges of either direction in the window.
+proc ::measure::lag {time inPhase quadrature {from -Inf} {to Inf}} {
+    set iEdges [crossings $time $inPhase]
+    set qEdges [crossings $time $quadrature]
+    set means {}
+    foreach direction {1 -1} {
+        set iTimes [EdgeTimes $iEdges $direction $from $to]
+        set qTimes [EdgeTimes $qEdges $direction $from $to]
+        if {[llength $iTimes] < 3} {
+            error "lag: I does not oscillate in the window" "" {MEASURE NOOSC}
+        }
+        set lags {}
+        set index 0
+        foreach tq $qTimes {
+            while {$index + 1 < [llength $iTimes] && [lindex $iTimes $index+1] <= $tq} {
+                incr index
+            }
+            if {$index + 1 >= [llength $iTimes]} {
+                break
+            }
+            set ti [lindex $iTimes $index]
+            if {$ti > $tq} {
+                continue
+            }
+            set period [expr {[lindex $iTimes $index+1] - $ti}]
+            lappend lags [Wrap [expr {360.0 * ($tq - $ti) / $period}]]
+        }
+        if {[llength $lags] == 0} {
+            error "lag: Q has no edge inside an I cycle" "" {MEASURE NOOSC}
+        }
+        lappend means [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
+    }
+    lassign $means rising falling
+    # keep the two halves on one branch before averaging near 180
+    if {$falling - $rising > 180.0} {
+        set falling [expr {$falling - 360.0}]
+    } elseif {$rising - $falling > 180.0} {
+        set falling [expr {$falling + 360.0}]
+    }
+    Wrap [expr {($rising + $falling) / 2.0}]
+}
+
+# Wake-up time in seconds: from the 50% point of PD's fall to the later of
+# the first rising edge and the end of the last cycle whose frequency lies
+# outside the tolerance of the mean over the late window (lateFrom to the
+# end). An edge while PD is high, or a late window of fewer than minimum
+# cycles, is an error.
+proc ::measure::wake {time pd values args} {
+    set lateFrom ""
+    set tolerance 0.01
+    set minimum 50
+    foreach {option value} $args {
+        switch -- $option {
+            -late { set lateFrom $value }
+            -tolerance { set tolerance $value }
+            -cycles { set minimum $value }
+            default { error "wake: unknown option $option" }
+        }
+    }
+    if {$lateFrom eq ""} {
+        error "wake: -late is required"
+    }
+    set high [tcl::mathfunc::max {*}$pd]
+    set low [tcl::mathfunc::min {*}$pd]
+    if {$high - $low < 0.5} {
+        error "wake: PD never switches" "" {MEASURE GARBLED}
+    }
+    set half [expr {($high + $low) / 2.0}]
+    set falls [EdgeTimes [crossings $time $pd -level $half] -1 -Inf Inf]
+    if {[llength $falls] == 0} {
+        error "wake: PD is never released" "" {MEASURE GARBLED}
+    }
+    set release [lindex $falls 0]
+
+    set edges [crossings $time $values]
+    foreach edge $edges {
+        if {[lindex $edge 0] < $release} {
+            error "wake: an edge at [lindex $edge 0] s while PD is high" "" {MEASURE PDRUN}
+        }
+    }
+    set rising [EdgeTimes $edges 1 $release Inf]
+    set late [EdgeTimes $edges 1 $lateFrom Inf]
+    if {[llength $late] < $minimum + 1} {
+        error "wake: the late window holds [expr {max(0, [llength $late] - 1)}] cycles, fewer than $minimum" \
+            "" {MEASURE SHORT}
+    }
+    set mean [expr {([llength $late] - 1) / ([lindex $late end] - [lindex $late 0])}]
+
+    set settled [lindex $rising 0]
+    for {set k 0} {$k + 1 < [llength $rising]} {incr k} {
+        set start [lindex $rising $k]
+        set end [lindex $rising $k+1]
+        set cycle [expr {1.0 / ($end - $start)}]
+        if {abs($cycle - $mean) > $tolerance * $mean && $end > $settled} {
+            set settled $end
+        }
+    }
+    expr {$settled - $release}
+}
+
+# Frequency of each code in a staircase: code k holds from
+# start + k * dwell, and is measured after settle for the rest of its dwell.
+proc ::measure::code_frequencies {time values start dwell settle count} {
+    if {$settle >= $dwell} {
+        error "code_frequencies: settle $settle is not shorter than dwell $dwell"
+    }
+    set edges [crossings $time $values]
+    set last [lindex $time end]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k * $dwell + $settle}]
+        set to [expr {$start + ($k + 1) * $dwell}]
+        if {$to > $last * (1.0 + 1e-9)} {
+            error "code_frequencies: code $k ends at $to s, after the waveform" "" {MEASURE TRUNCATED}
+        }
+        set rising [EdgeTimes $edges 1 $from $to]
+        if {[llength $rising] < 3} {
+            lappend result 0.0
+        } else {
+            lappend result [expr {([llength $rising] - 1) / ([lindex $rising end] - [lindex $rising 0])}]
+        }
+    }
+    return $result
+}
+
+# Largest adjacent step in magnitude, and the index of the lower code.
+proc ::measure::largest_step {values} {
+    if {[llength $values] < 2} {
+        error "largest_step: needs at least two values"
+    }
+    set worst -1.0
+    set where -1
+    for {set k 0} {$k + 1 < [llength $values]} {incr k} {
+        set step [expr {abs([lindex $values $k+1] - [lindex $values $k])}]
+        if {$step > $worst} {
+            set worst $step
+            set where $k
+        }
+    }
+    list $worst $where
+}
+
+# Rising edges of the fast signal per rising edge of the divided one, counted
+# over whole divided cycles between from and to. Fewer than two divided
+# edges there is an error.
+proc ::measure::division_ratio {time fast divided {from -Inf} {to Inf} {level 0.0} {dividedLevel 0.9}} {
+    set fastEdges [EdgeTimes [crossings $time $fast -level $level] 1 $from $to]
+    set dividedEdges [EdgeTimes [crossings $time $divided -level $dividedLevel] 1 $from $to]
+    if {[llength $dividedEdges] < 2} {
+        error "division_ratio: fewer than two divided edges" "" {MEASURE NOOSC}
+    }
+    set first [lindex $dividedEdges 0]
+    set last [lindex $dividedEdges end]
+    set count 0
+    foreach t $fastEdges {
+        if {$t >= $first && $t < $last} {
+            incr count
+        }
+    }
+    expr {double($count) / ([llength $dividedEdges] - 1)}
+}
+
+# Time average of a sampled signal between from and to, by trapezoids
+# between the samples and interpolated end points.
+proc ::measure::average {time values from to} {
+    if {!($to > $from)} {
+        error "average: empty window from $from to $to"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end] * (1.0 + 1e-9)} {
+        error "average: window $from to $to lies outside the waveform" "" {MEASURE TRUNCATED}
+    }
+    set area 0.0
+    set previousTime ""
+    foreach t $time v $values {
+        if {$previousTime ne "" && $t > $from && $previousTime < $to && $t > $previousTime} {
+            set slope [expr {($v - $previousValue) / ($t - $previousTime)}]
+            set start [expr {max($previousTime, $from)}]
+            set end [expr {min($t, $to)}]
+            set startValue [expr {$previousValue + $slope * ($start - $previousTime)}]
+            set endValue [expr {$previousValue + $slope * ($end - $previousTime)}]
+            set area [expr {$area + 0.5 * ($startValue + $endValue) * ($end - $start)}]
+        }
+        set previousTime $t
+        set previousValue $v
+    }
+    expr {$area / ($to - $from)}
+}
+
+# Settling time of a slow signal: from the given start to the last moment it
+# lies outside the tolerance band about its final value, the mean over
+# lateFrom to the end. A final value of zero, or a signal still outside the
+# band at the end, is an error.
+proc ::measure::settling {time values start lateFrom tolerance} {
+    set final [average $time $values $lateFrom [lindex $time end]]
+    if {$final == 0} {
+        error "settling: the final value is zero" "" {MEASURE NOOSC}
+    }
+    set band [expr {abs($final) * $tolerance}]
+    set lastOut $start
+    set previousTime ""
+    foreach t $time v $values {
+        if {$t >= $start && abs($v - $final) > $band} {
+            # interpolate the exit from the band on the way back in
+            set lastOut $t
+            set outside 1
+        } elseif {$t >= $start && [info exists outside] && $outside} {
+            set entry [expr {$v > $final ? $final + $band : $final - $band}]
+            if {$v != $previousValue} {
+                set lastOut [expr {$previousTime + ($entry - $previousValue) * ($t - $previousTime) / ($v - $previousValue)}]
+            }
+            set outside 0
+        }
+        set previousTime $t
+        set previousValue $v
+    }
+    if {[info exists outside] && $outside} {
+        error "settling: still outside the band at the end" "" {MEASURE SHORT}
+    }
+    expr {$lastOut - $start}
+}
+
+package provide whelo_measure 1.0
