@@ -1,6 +1,6 @@
 # WHELO build and checks
 SHELL := /bin/bash
-CELLS := whelo_bias whelo_dac whelo_core whelo_div16
+CELLS := whelo_bias whelo_dac whelo_core whelo_div16 whelo_core_stage whelo_core_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -35,13 +35,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# design benches of review findings R1 and R3, recorded under runs/
+# design benches, recorded under runs/: review findings R1 and R3, then single blocks
 DESIGN_BENCHES := stage_dc bias_wake
-CORNERS := tt ss_cold ff_hot
+BLOCK_BENCHES := div16 core_ring core_start
 
 design-benches: netlists
 	@mkdir -p runs
-	@{ echo "# signoff sim of the design benches, written by make design-benches"; \
-	  for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
-	    signoff sim signoff/whelo.toml $$bench --corner $$corner || exit 1; \
-	  done; done; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}
+	@{ echo "# signoff sim of the design benches at every corner, written by make design-benches"; \
+	  status=0; \
+	  for bench in $(DESIGN_BENCHES); do signoff sim signoff/whelo.toml $$bench || status=1; done; \
+	  for bench in $(BLOCK_BENCHES); do signoff sim bench/design.toml $$bench || status=1; done; \
+	  exit $$status; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}

@@ -5,12 +5,13 @@
 .param ramp=100p
 .param startfrac=0
 .param biasdelay=0
+.param biason=0
 
 vdd VDD 0 pwl(0 {startfrac*vdd} {ramp} {vdd})
 vss VSS 0 0
 vpd PD 0 0
 * the DAC cannot deliver more than the supply allows, so ITAIL follows the ramp
-iitail VDD ITAIL pwl(0 0 {biasdelay+1p} 0 {biasdelay+ramp} {itail})
+iitail VDD ITAIL pwl(0 {biason*itail} {biasdelay+1p} {biason*itail} {biasdelay+ramp} {itail})
 
 xdut ITAIL PD LOIP LOIN LOQP LOQN VDD VSS whelo_core
 
@@ -33,12 +34,14 @@ save v(LOIP) v(LOIN) v(LOQP) v(LOQN)
 
 * Cases 1 and 2 ramp the supply in 100 ps and 10 us. Case 3 has the supply
 * up and the ring common-mode before ITAIL comes in at 5 ns, as when the bias
-* and the DAC settle after the supply.
-foreach case 1 2 3
+* and the DAC settle after the supply. Case 4 starts common-mode with supply
+* and bias already up, which only the common-mode detector can undo.
+foreach case 1 2 3 4
   if $case = 1
     alterparam ramp = 100e-12
     alterparam startfrac = 0
     alterparam biasdelay = 0
+    alterparam biason = 0
     let tstop = 150.1e-9
     let tstep = 20e-12
   end
@@ -46,6 +49,7 @@ foreach case 1 2 3
     alterparam ramp = 10e-6
     alterparam startfrac = 0
     alterparam biasdelay = 0
+    alterparam biason = 0
     let tstop = 10.15e-6
     * 50 ps steps are plenty for a mode check and keep 10 us of ring short
     let tstep = 50e-12
@@ -54,7 +58,16 @@ foreach case 1 2 3
     alterparam ramp = 100e-12
     alterparam startfrac = 1
     alterparam biasdelay = 5e-9
+    alterparam biason = 0
     let tstop = 155.1e-9
+    let tstep = 20e-12
+  end
+  if $case = 4
+    alterparam ramp = 100e-12
+    alterparam startfrac = 1
+    alterparam biasdelay = 0
+    alterparam biason = 1
+    let tstop = 150.1e-9
     let tstep = 20e-12
   end
   reset

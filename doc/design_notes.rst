@@ -26,3 +26,69 @@ these cells must set ``ngbehavior=hsa``.
 **Trapezoidal ringing on a current meter.** The trapezoidal method made the 0 V meter's current ring by
 0.37 uA, which looked like a 1% tail on ITAIL and lengthened the wake figure. The bias and DAC benches use Gear
 integration.
+
+Divider
+-------
+
+**NOR clock gate too slow.** The first input stage gated CK with a NOR, whose two series PMOS drove the four
+clock gates of the first TSPC stage. The internal clock peaked at only 1.26 V, and the divider failed above
+1.6 GHz at ss_cold (``div16``). A NAND with PDB followed by an inverter drives the stage now, which also keeps
+the load on CK small.
+
+**PD leakage from standard-Vt PMOS.** Standard-Vt PMOS devices that are off in PD leak about 48 nA per um at
+ff_hot, which put the divider at 148 nA in PD. Those devices (the input inverters, the PD inverter and the last
+output stage) are HVT now, and the divider draws 8 nA in PD at ff_hot.
+
+**HVT in the TSPC stage.** An HVT device as the TSPC output PMOS cut the ss_cold limit to 1.75 GHz, below the
+1.8 GHz that the ring reaches there. That device stays standard Vt.
+
+**Paired cycles in a trig/targ measure.** A TRIG/TARG pair with one ``from`` time paired the wrong cycles in
+the divider's load-skew check and gave a negative delay. Each crossing is now found on its own, starting from
+the one before.
+
+Core
+----
+
+**Frequency range too narrow.** The first core (1 um NMOS and 2 um PMOS switches, 0.15 um heads) gave
+955 MHz at ss_cold and 103.5 uA, and 767 MHz at ff_hot and 40 uA (``core_ring``). The starved current did not
+set the delay, and the short PMOS heads lost current to DIBL at low drain voltage. The switches are larger now,
+the heads are 0.3 um long and the mirror ratio is 3.58, which gives 605 to 1125 MHz at ss_cold and 634 to
+1393 MHz at ff_hot.
+
+**Bias detector held the ring for ever at ff_hot.** The detector's single 0.45 um NMOS copy of the tail line
+carried up to 2.3 times its share (narrow-width effect), so its output sat at 0.78 V and HOLD never fell. It is
+two 0.9 um devices in series now.
+
+**Core PD current of 0.61 uA at ff_hot.** Standard-Vt 0.15 um PMOS devices in the buffers and the hold logic
+leak 29 nA per um there. They are HVT now, and the core draws 0.7 nA in PD at ff_hot.
+
+**Forcing lost at ss_cold.** A 3 um PMOS forcer lost against stage 1's main tail while the head line was still
+rising, so I- fell to 0.34 V and stage 1 left the forced state common-mode. Stages 1 and 3 now have 8 um PMOS
+and 2 um NMOS forcers.
+
+**LO high level at 85% of VDD.** With a 5 um HVT output PMOS the LO reached only 85% of VDD at ff process,
+1.62 V and 1.34 GHz. The output PMOS is 7 um.
+
+**Common-mode lock on a slow ramp.** On a 10 us supply ramp at ff_hot the bias detector released the ring at
+VDD of about 0.95 V, where it cannot run, and the ring settled into the stable common-mode state (differential
+swing of 4e-15 V in ``core_start``). The same state also survived with the bias fully up, which no bias
+detector can undo. A filtered common-mode detector on stage 1 now forces the ring too, and both cases start
+in the fundamental mode.
+
+**A start bench blind to the fault.** ``.ic`` on a supply that starts at 0 V does not set up the common-mode
+state, so the ramp cases passed even with the hold removed. ``core_start`` and the macro bench ``startup_cm``
+start the ring nodes common-mode with the supply already up.
+
+Benches
+-------
+
+**Simulation time step.** The first whole-macro runs used a 5 ps time step and took about 5.6 CPU minutes for
+220 ns. Run time follows the number of steps, so the benches use 20 ps, which moved the frequency by 0.18% and
+the I/Q lag by 0.003 degree against 5 ps in the same ``iq`` deck at tt, and KLU, which saved another 15%.
+
+**The R1 stall is a DC effect.** With each latch wired to its node's main pair (the planted fault
+``latch_shares_main_pair``), ``stage_dc`` reads the rising node at 0.19 of VDD at tt against 0.96 for the
+design, the stall that review finding R1 predicted. The whole ring still runs, because the latch's gate falls
+with the opposite node on every edge: ``lo`` at tt found 1000 MHz at code 86 in place of 59, and code 127
+gave 1186 MHz in place of 1313 MHz. So ``function_tt`` does not catch this slip, and the fault is aimed at
+``stage_rise``.

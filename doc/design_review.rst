@@ -20,8 +20,8 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - serious
      - Every inverter, main and latch, has its own tail and head; a latch pair carries about a third of the
        main current.
-     - ``stage_dc`` bench and its row ``stage_cross`` at every corner, ``startup``, ``function``, and the
-       planted fault that shares a latch's tail.
+     - ``stage_dc`` bench and its rows ``stage_rise`` and ``stage_fall`` at every corner, ``startup``,
+       ``function``, and the planted fault that puts each latch on its node's main pair.
    * - R2
      - With the bench reference's diode on VDD the power-down figure read 20 uA whatever the macro did.
      - serious
@@ -107,15 +107,22 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - The corners pair slow process with 1.62 V, so a core that just meets the range at ss_cold can miss
        1.00 GHz on a slow die at 1.98 V.
      - serious
-     - Code 127 budgeted at 1.35 GHz or more at ss_cold; ``dco`` also run at the two crossings.
-     - Rows ``top_code_margin``, ``range_high_ss_1v98`` and ``range_low_ff_1v62``.
+     - ``dco`` also runs at both crossings. The suggested 1.35 GHz budget at code 127 assumed that frequency
+       falls as 1/VDD at a fixed current. In this ring the delay is set by the switches' turn-on, so frequency
+       is nearly flat with supply (978, 1005 and 1004 MHz at 1.62, 1.8 and 1.98 V, ``core_ring`` at tt and
+       70 uA), and ss at 1.98 V (1275 MHz at 103.5 uA) is faster than ss_cold (1125 MHz). The code 127 budget
+       therefore stays at 1.10 GHz at every corner.
+     - Rows ``range_high_ss_1v98``, ``range_low_ff_1v62``, ``top_code_budget`` and ``bottom_code_budget``.
    * - S3
      - With one-third-strength latches a common-mode state (stage 1 both high, stage 2 both low, and so on) is
        stable, so a supply ramp with PD low can leave the ring stopped.
      - serious
-     - The core holds its ring in the PD-forced state until the tail line is up, whether PD or a supply ramp
-       released it.
-     - Rows ``startup``, ``startup_fast`` and ``startup_slow``.
+     - The core holds its ring in the PD-forced state until the head line is up. A filtered common-mode
+       detector on stage 1 also forces it, because the state survived with the bias fully up and, on a 10 us
+       ramp at ff_hot, formed after the bias detector had released at 0.95 V. Stage 3 carries an identical
+       dummy detector and forcers so that I and Q load alike.
+     - Rows ``startup``, ``startup_fast``, ``startup_slow`` and ``startup_common_mode``; design bench
+       ``core_start`` with a 10 us ramp.
    * - S4
      - A stopped LO after a good calibration re-reads the old count, so a later calibration ends at code 127
        with DONE and no error.

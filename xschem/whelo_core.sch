@@ -30,6 +30,7 @@ C {lab_pin.sym} 370 -620 2 0 {name=l11 lab=hold}
 C {lab_pin.sym} 370 -580 2 0 {name=l12 lab=holdb}
 C {lab_pin.sym} 300 -670 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 300 -530 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 230 -550 0 0 {name=l131 lab=common1}
 C {capa.sym} 600 -600 0 0 {name=Cwtail m=1 value=10f}
 C {lab_pin.sym} 600 -630 0 0 {name=l15 lab=ITAIL}
 C {lab_pin.sym} 600 -570 0 0 {name=l16 lab=VSS}
@@ -38,6 +39,19 @@ C {capa.sym} 760 -600 0 0 {name=Cwhead m=1 value=10f}
 C {lab_pin.sym} 760 -630 0 0 {name=l17 lab=head}
 C {lab_pin.sym} 760 -570 0 0 {name=l18 lab=VSS}
 T {est. wire} 780 -570 0 0 0.2 0.2 {}
+T {common-mode detector on stage 1, and an equal one on stage 3 so that both stages load alike} 920 -740 0 0 0.3 0.3 {}
+C {whelo_core_commonmode.sym} 1000 -600 0 0 {name=xcommon1}
+C {lab_pin.sym} 940 -620 0 0 {name=l132 lab=stage1_p}
+C {lab_pin.sym} 940 -580 0 0 {name=l133 lab=stage1_n}
+C {lab_pin.sym} 1060 -600 2 0 {name=l134 lab=common1}
+C {lab_pin.sym} 1000 -650 0 0 {name=l135 lab=VDD}
+C {lab_pin.sym} 1000 -550 0 0 {name=l136 lab=VSS}
+C {whelo_core_commonmode.sym} 1200 -600 0 0 {name=xcommon3}
+C {lab_pin.sym} 1140 -620 0 0 {name=l137 lab=stage3_p}
+C {lab_pin.sym} 1140 -580 0 0 {name=l138 lab=stage3_n}
+C {lab_pin.sym} 1260 -600 2 0 {name=l139 lab=dummy3_common}
+C {lab_pin.sym} 1200 -650 0 0 {name=l140 lab=VDD}
+C {lab_pin.sym} 1200 -550 0 0 {name=l141 lab=VSS}
 T {ring, placed 1, 4, 2, 3 so the crossover is no longer than the other wires} -20 -390 0 0 0.3 0.3 {}
 C {whelo_core_stage.sym} 0 -250 0 0 {name=xstage1}
 C {lab_pin.sym} -60 -270 0 0 {name=l19 lab=stage4_n}
@@ -177,7 +191,7 @@ C {lab_pin.sym} 860 170 2 0 {name=l96 lab=stage4_n}
 C {lab_pin.sym} 860 230 2 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 860 200 2 0 {name=l98 lab=VSS}
 T {Stage 1: NMOS 2 um and PMOS 8 um (two fingers, half the drain) hold
-I+ below 0.3 V and I- above 1.1 V against 360 uA at ss_cold. Stage 3
+I+ below 0.3 V and I- above 1.1 V against 370 uA at ss_cold. Stage 3
 gets the same pair so that it loads like stage 1, which keeps the I/Q lag
 at 90 degrees. Stages 2 and 4 never fight their own inverters, so small
 forcers do there.} -20 260 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 60 2 0 {name=l8 lab=VSS}
 T {input pair kept small, since it loads
 the ring node, but with the NMOS at 2x
 minimum width for I/Q matching} -80 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -60 0 0 {name=MP2 W=8 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -60 0 0 {name=MP2 W=7 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -60 0 0 {name=l9 lab=middle}
 C {lab_pin.sym} 260 -90 2 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 260 -30 2 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 260 -60 2 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MN2 W=2.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MN2 W=2.2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,8 +45,9 @@ C {lab_pin.sym} 260 30 2 0 {name=l14 lab=OUT}
 C {lab_pin.sym} 260 90 2 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 60 2 0 {name=l16 lab=VSS}
 T {drives 50 fF of mixer gates and 3 fF of
-divider input. 8 um keeps the high level at
-the rail at 1.35 GHz, ff and 1.62 V.} 180 130 0 0 0.2 0.2 {}
+divider input. 7 um keeps the high level at
+the rail at 1.35 GHz, ff and 1.62 V, where
+5 um reached only 85% of the supply.} 180 130 0 0 0.2 0.2 {}
 T {High-Vt PMOS in both inverters. A 0.15 um
 standard PMOS leaks 29 nA/um at ff_hot, which
 put the core at 0.6 uA in PD.} 180 200 0 0 0.2 0.2 {}

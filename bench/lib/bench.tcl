@@ -55,3 +55,12 @@ proc ::bench::preamble {title} {
     lappend lines ".include $root/bench/fixtures.spice"
     join $lines \n
 }
+
+# a post script's own arguments, refused unless there are exactly count of them
+proc ::bench::arguments {usage count} {
+    if {[llength $::argv] != $count} {
+        puts stderr "usage: [file tail $::argv0] $usage"
+        exit 2
+    }
+    return $::argv
+}

@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: bias_wake.tcl LATE STOP"
-    exit 2
-}
-lassign $argv lateFrom stop
+lassign [bench::arguments "LATE STOP" 2] lateFrom stop
 set folder [bench::env SIGNOFF_DIR]
 
 set wave [measure::read_wave [file join $folder bias_wake.dat] -until $stop]

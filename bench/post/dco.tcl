@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: dco.tcl START DWELL SETTLE COUNT"
-    exit 2
-}
-lassign $argv start dwell settle count
+lassign [bench::arguments "START DWELL SETTLE COUNT" 4] start dwell settle count
 set folder [bench::env SIGNOFF_DIR]
 
 set stop [expr {$start + $count * $dwell}]

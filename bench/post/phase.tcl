@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: phase.tcl FILE PREFIX FROM STOP"
-    exit 2
-}
-lassign $argv file prefix from stop
+lassign [bench::arguments "FILE PREFIX FROM STOP" 4] file prefix from stop
 set folder [bench::env SIGNOFF_DIR]
 
 set wave [measure::read_wave [file join $folder $file] -until $stop]

@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib bench.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: push.tcl FROM STOP"
-    exit 2
-}
-lassign $argv from stop
+lassign [bench::arguments "FROM STOP" 2] from stop
 set folder [bench::env SIGNOFF_DIR]
 
 foreach side {high low} {
