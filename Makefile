@@ -33,7 +33,7 @@ test-measure:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists
-	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
+	@echo "Open items (signoff/pending):"; sed '/^#/d' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # design benches, recorded under runs/: review findings R1 and R3, then single blocks
