@@ -120,7 +120,8 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - The core holds its ring in the PD-forced state until the head line is up. A filtered common-mode
        detector on stage 1 also forces it, because the state survived with the bias fully up and, on a 10 us
        ramp at ff_hot, formed after the bias detector had released at 0.95 V. Stage 3 carries an identical
-       dummy detector and forcers so that I and Q load alike.
+       dummy detector and forcers so that I and Q load alike. The detector sees only stage 1 with both
+       outputs high; the mirror state with stage 1 both low is not detected and is listed as open.
      - Rows ``startup``, ``startup_fast``, ``startup_slow`` and ``startup_common_mode``; design bench
        ``core_start`` with a 10 us ramp.
    * - S4
