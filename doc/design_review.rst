@@ -48,7 +48,8 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - serious
      - The logic takes PD, aborts on it, waits 150 ns after PD release or a code change, and treats a count
        below a stopped-LO floor as an error.
-     - Not built yet (listed in ``signoff/pending``).
+     - ``logic`` bench (row ``logic_bench``): PD in a window and between windows, start while PD is high,
+       DIV stopped, ``rst_n`` in a window, start while busy, and the 150 ns wait measured before every window.
    * - R6
      - Phase and start-up figures came from untested ``.meas`` lines, and a TRIG/TARG pair can print -270
        degrees.
@@ -65,7 +66,7 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - The SAR's last window recounted a code, so RANGE_ERROR was never set and code 128 wrapped to 0.
      - minor
      - Keep both counts, count code 0 only when no bit was kept, saturate at 127.
-     - Not built yet (listed).
+     - ``logic`` bench (row ``logic_bench``): targets below code 0 and above code 127 at each corner.
    * - R9
      - The residual budget did not add up.
      - minor
@@ -131,7 +132,7 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - serious
      - The counter is cleared asynchronously before each window; a missing acknowledgement of the window's
        rise, or a time-out, is a stopped LO.
-     - Not built yet (listed, with the rule, in ``signoff/pending``).
+     - ``logic`` bench (row ``logic_bench``): the LO stopped low and stopped high after a good calibration.
    * - R15
      - With 1 x 1 um DAC units at 0.5 uA (moderate inversion), 40 seeds at tt gave a code 63 to 64 step from
        -1.1 to +2.9 LSB, negative in 5, so the SAR's premise of a rising frequency failed.

@@ -55,7 +55,8 @@ Note that active power is 3.94 mW against 4 mW at tt, and `range_high` has 0.85%
 
 ## Set-up
 
-The project needs the tools of this machine's chip image: ngspice, xschem, Magic, Tcl with tcltest, the
+The project needs the tools of this machine's chip image: ngspice, xschem, Magic, Tcl with tcltest and
+tcllib, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list `signoff/pending`.
@@ -82,8 +83,10 @@ the R1 and R3 benches at every corner and records them in `runs/design_benches.t
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and their sub-blocks as xschem schematics |
+| `rtl/` | the calibration logic `whelo_cal` in SystemVerilog (`doc/calibration.rst`) |
+| `flow/` | its configuration and constraints for OpenROAD-flow-scripts on sky130hd |
 | `cells/whelo.spice` | the hand-written top level |
-| `bench/` | ngspice decks, the `lo` bench in Tcl, post scripts and bench fixtures |
+| `bench/` | ngspice decks, the `lo`, `logic` and `flow` benches in Tcl, the logic's testbenches, post scripts and bench fixtures |
 | `measure/` | the Tcl measurement package that every frequency, phase and settling figure comes from |
 | `tests/` | tcltest suite of the measurement package, its cases and the planted faults |
 | `layout/` | the Magic Tcl script that draws the core, and the script of its plot |
