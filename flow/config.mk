@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 # ABC made the DIV counter's carry chain about 60% slower at the slow corner
 export SYNTH_ARGS = -noabc
 
-# slow and fast corners over 1.62 to 1.98 V and 0 to 70 C
+# slow and fast libraries bounding 1.62 to 1.98 V and 0 to 70 C
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
