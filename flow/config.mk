@@ -20,6 +20,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export HOLD_SLACK_MARGIN = 0.1
 
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)padding.tcl
+
 # timing is repaired after the tree in post_cts.tcl, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
