@@ -137,3 +137,53 @@ libraries together, with a 5% derate early and late. CLK32 is constrained at 31.
 clocks are asynchronous, and every path between them is bounded to 8.0 ns with no hold check. The script
 prints ``violations`` (routing DRC, antenna, max slew, max capacitance and max fanout), ``setup_slack_ns`` and
 ``hold_slack_ns`` from the flow's final metrics.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/whelo.toml logic --out build/logic`` and ``signoff sim
+signoff/whelo.toml flow --out build/flow`` at commit e9f9f21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Row
+   * - ``logic.failures``, of 1230 checks
+     - 0
+     - ``logic_bench``
+   * - ``logic.unknown_outputs``
+     - 0
+     - ``logic_reset``
+   * - ``flow.violations``
+     - 0
+     - ``flow_violations``
+   * - ``flow.setup_slack_ns``
+     - 1.025
+     - ``flow_setup_slack``
+   * - ``flow.hold_slack_ns``
+     - 0.195
+     - ``flow_hold_slack``
+   * - cells, less tap cells
+     - 688, 95 of them flip-flops
+     -
+   * - cell area, less tap cells
+     - 6742.7 um2 in a die of 20238 um2
+     -
+
+The worst setup path runs from ``rst_n`` to the reset of the DIV counter at the slow corner, where the 6.25 ns
+input delay counts against the 8.0 ns bound of the crossing. The logic bench took 9 s and the flow 6.1 minutes,
+of which pin access in global and detailed routing took about 2.5 minutes. With the planted fault applied to
+a copy of the same commit, the testbench reports 439 failures.
+
+The calibration at TARGET 250 ends on these codes in the testbench.
+
+=======  ====  ============================
+Curve    Code  Frequency on the curve (MHz)
+=======  ====  ============================
+tt       41    1000.59
+ss_cold  121   1001.33
+ff_hot   27    1003.23
+=======  ====  ============================
