@@ -4,10 +4,10 @@ CELLS := whelo_bias whelo_dac whelo_core whelo_div16 whelo_core_stage whelo_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lo check test-measure signoff clean design-benches crossings layout plot
+.PHONY: all netlists model lo check test-measure signoff clean design-benches crossings layout plot
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 clean:
 	rm -rf build
+
+# Verilog-A DCO, loaded by every simulation through [spice] osdi in signoff/whelo.toml
+MODEL := build/model/whelo_dco.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/whelo_dco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core: Magic runs the script, which writes the cells and the GDS under build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -38,7 +47,7 @@ doc/whelo_core_layout.png: build/layout/whelo_core.gds layout/plot.py
 
 # main job: the macro at typical, with the code search's steps shown from the bench's log as it runs
 LO_OUT := build/lo
-lo: netlists layout
+lo: netlists layout model
 	@rm -rf $(LO_OUT)
 	@signoff sim signoff/whelo.toml lo --corner tt --out $(LO_OUT) & sim=$$!; \
 	  tail -F -n +1 --pid=$$sim $(LO_OUT)/spec/lo/tt/command.log 2>/dev/null | grep --line-buffered '^lo: '; \
@@ -52,7 +61,7 @@ test-measure:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout model
 	@echo "Open items (signoff/pending):"; sed '/^#/d' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -60,7 +69,7 @@ signoff: netlists layout
 DESIGN_BENCHES := stage_dc bias_wake
 BLOCK_BENCHES := div16 core_ring core_start
 
-design-benches: netlists layout
+design-benches: netlists layout model
 	@mkdir -p runs
 	@{ echo "# signoff sim of the design benches at every corner, written by make design-benches"; \
 	  status=0; \
@@ -69,5 +78,5 @@ design-benches: netlists layout
 	  exit $$status; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}
 
 # each block's shortest bench at the supply, temperature and passive crossings, recorded under runs/
-crossings: netlists layout
+crossings: netlists layout model
 	tclsh bench/crossings.tcl

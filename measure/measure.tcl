@@ -4,8 +4,8 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_wave read_response column difference crossings frequency lag \
-        wake code_frequencies largest_step division_ratio average settling rms peak \
-        hold_timing loop_margin
+        wake code_frequencies largest_step largest_deviation division_ratio average settling \
+        rms peak hold_timing loop_margin
     # differential swing that an edge must cross, in volts
     variable hysteresis 0.1
 }
@@ -380,6 +380,37 @@ proc ::measure::largest_step {values} {
             set worst $step
             set where $k
         }
+    }
+    list $worst $where
+}
+
+# Largest difference of values from reference in magnitude, in percent of the
+# reference, and its index. Lists of unequal length, no entries, a field
+# that is no number, or a reference of zero are errors.
+proc ::measure::largest_deviation {reference values} {
+    if {[llength $reference] != [llength $values]} {
+        error "largest_deviation: [llength $reference] references against [llength $values] values" "" \
+            {MEASURE GARBLED}
+    }
+    if {[llength $reference] == 0} {
+        error "largest_deviation: no values" "" {MEASURE SHORT}
+    }
+    set worst -1.0
+    set where -1
+    set index 0
+    foreach expected $reference value $values {
+        if {![Finite $expected] || ![Finite $value]} {
+            error "largest_deviation: entry $index is '$expected' against '$value'" "" {MEASURE GARBLED}
+        }
+        if {$expected == 0} {
+            error "largest_deviation: the reference is zero at entry $index" "" {MEASURE GARBLED}
+        }
+        set deviation [expr {100.0 * abs($value - $expected) / abs($expected)}]
+        if {$deviation > $worst} {
+            set worst $deviation
+            set where $index
+        }
+        incr index
     }
     list $worst $where
 }

@@ -195,6 +195,47 @@ test step-falling {a falling step counts by its magnitude} -body {
     measure::largest_step {7.0 6.0 1.0 2.0}
 } -result {5.0 1}
 
+# model against transistors
+test deviation-known {101 against 100 and 196 against 200 read 2% at the second} -body {
+    lassign [measure::largest_deviation {100.0 200.0 400.0} {101.0 196.0 400.0}] percent index
+    list [near $percent 2.0 1e-9] $index
+} -result {1 1}
+
+test deviation-first {the largest deviation is found at the first entry} -body {
+    lassign [measure::largest_deviation {100.0 100.0 100.0} {103.0 101.0 102.0}] percent index
+    list [near $percent 3.0 1e-9] $index
+} -result {1 0}
+
+test deviation-last {the largest deviation is found at the last entry} -body {
+    lassign [measure::largest_deviation {100.0 100.0 100.0} {102.0 101.0 103.0}] percent index
+    list [near $percent 3.0 1e-9] $index
+} -result {1 2}
+
+test deviation-of-reference {the percentage is of the reference, so 50 against 100 reads 50, not 100} -body {
+    lindex [measure::largest_deviation {100.0 200.0} {50.0 200.0}] 0
+} -result 50.0
+
+test deviation-below {a value below its reference counts by its magnitude} -body {
+    lassign [measure::largest_deviation {800e6 900e6} {808e6 882e6}] percent index
+    list [near $percent 2.0 1e-9] $index
+} -result {1 1}
+
+test deviation-unequal {lists of unequal length are an error} -body {
+    error_code {measure::largest_deviation {1.0 2.0 3.0} {1.0 2.0}}
+} -result {MEASURE GARBLED}
+
+test deviation-empty {no entries is an error} -body {
+    error_code {measure::largest_deviation {} {}}
+} -result {MEASURE SHORT}
+
+test deviation-word {a value that is no number is an error} -body {
+    error_code {measure::largest_deviation {1.0 2.0} {1.0 nan}}
+} -result {MEASURE GARBLED}
+
+test deviation-zero {a zero reference, a code that did not oscillate, is an error} -body {
+    error_code {measure::largest_deviation {0.0 2.0} {1.0 2.0}}
+} -result {MEASURE GARBLED}
+
 # divider
 test divide-16 {a /16 output reads 16} -body {
     set wave [load divide_16]
