@@ -4,7 +4,7 @@ CELLS := whelo_bias whelo_dac whelo_core whelo_div16 whelo_core_stage whelo_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists lo check test-measure signoff clean design-benches crossings layout plot
+.PHONY: all netlists lo check test-measure signoff clean design-benches crossings layout plot datasheet-plots
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -71,3 +71,27 @@ design-benches: netlists layout
 # each block's shortest bench at the supply, temperature and passive crossings, recorded under runs/
 crossings: netlists layout
 	tclsh bench/crossings.tcl
+
+# datasheet plots from their own runs: dco at each corner, then lo at ss_cold beside the iq mismatch run,
+# never more than three simulations at once
+PLOTS := build/plots
+PLOT_SIM := signoff sim signoff/whelo.toml
+
+# Each dco run is given its corner's own supply with --at, because the two dco rows that name another
+# supply would otherwise add a run at that supply. signoff sim exits 1 on a missed row as on a failed run,
+# so every run's exit status and printout are kept, and doc/plots.py tells the two apart.
+datasheet-plots: netlists layout
+	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	@git rev-parse --short HEAD > $(PLOTS)/commit
+	@git status --porcelain --untracked-files=no > $(PLOTS)/changes
+	@simulate() { name=$$1; shift; command="$(PLOT_SIM) $$* --out $(PLOTS)/$$name"; \
+	  echo "$$command" | tee $(PLOTS)/$$name.command; start=$$(date +%s); \
+	  $$command > $(PLOTS)/$$name.out 2>&1; echo "$$? $$(( $$(date +%s) - start ))" > $(PLOTS)/$$name.status; }; \
+	  simulate dco_tt dco --corner tt --at vdd=1.8 -j 1 & \
+	  simulate dco_ss_cold dco --corner ss_cold --at vdd=1.62 -j 1 & \
+	  simulate dco_ff_hot dco --corner ff_hot --at vdd=1.98 -j 1 & \
+	  wait; \
+	  simulate lo_ss_cold lo --corner ss_cold -j 1 & \
+	  simulate iq_tt iq --corner tt --samples 20 -j 2 & \
+	  wait
+	python3 doc/plots.py $(PLOTS)

@@ -98,6 +98,9 @@ if {$frequency > 0} {
     bench::figure wake_ns [expr {$wake * 1e9}]
     set lag [measure::lag $time $inPhase [lo_difference $wave q] $lateFrom $stop]
     bench::figure lag_deg $lag
+    set middle [expr {[bench::env SIGNOFF_VDD] / 2.0}]
+    bench::figure duty_pct [expr {100.0 * [measure::duty_cycle $time [measure::column $wave v(loip)] \
+        $middle $lateFrom $stop]}]
     bench::figure div_ratio [measure::division_ratio $time $inPhase \
         [measure::column $wave v(div)] [expr {$release + 40e-9}] $stop 0.0 [expr {[bench::env SIGNOFF_VDD] / 2.0}]]
 } else {

@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval ::measure {
     namespace export read_wave read_response column difference crossings frequency lag \
         wake code_frequencies largest_step division_ratio average settling rms peak \
-        hold_timing loop_margin
+        hold_timing loop_margin duty_cycle
     # differential swing that an edge must cross, in volts
     variable hysteresis 0.1
 }
@@ -365,6 +365,51 @@ proc ::measure::code_frequencies {time values start dwell settle count} {
         }
     }
     return $result
+}
+
+# Fraction of time above threshold, over the whole periods between the first
+# and the last rising edge inside from to to. Edges are taken with the
+# package's hysteresis about the threshold, so a window needs two rising
+# edges at least.
+proc ::measure::duty_cycle {time values threshold from to} {
+    Samples duty_cycle $time $values
+    foreach {name field} [list threshold $threshold from $from to $to] {
+        if {![Finite $field]} {
+            error "duty_cycle: $name is '$field', not a number" "" {MEASURE GARBLED}
+        }
+    }
+    if {!($to > $from)} {
+        error "duty_cycle: empty window from $from to $to"
+    }
+    foreach t $time v $values {
+        if {![Finite $t] || ![Finite $v]} {
+            error "duty_cycle: sample '$t' '$v' is not a pair of numbers" "" {MEASURE GARBLED}
+        }
+    }
+
+    set edges {}
+    foreach edge [crossings $time $values -level $threshold] {
+        lassign $edge t direction
+        if {$t >= $from && $t <= $to} {
+            lappend edges $edge
+        }
+    }
+    while {[llength $edges] > 0 && [lindex $edges 0 1] != 1} {
+        set edges [lrange $edges 1 end]
+    }
+    while {[llength $edges] > 0 && [lindex $edges end 1] != 1} {
+        set edges [lrange $edges 0 end-1]
+    }
+    if {[llength $edges] < 3} {
+        error "duty_cycle: no whole period between $from and $to" "" {MEASURE NOOSC}
+    }
+
+    # edges alternate, so they pair up as rise, fall from the first rise
+    set high 0.0
+    foreach {rise fall} [lrange $edges 0 end-1] {
+        set high [expr {$high + [lindex $fall 0] - [lindex $rise 0]}]
+    }
+    expr {$high / ([lindex $edges end 0] - [lindex $edges 0 0])}
 }
 
 # Largest adjacent step in magnitude, and the index of the lower code.

@@ -230,6 +230,91 @@ test average-outside {a window past the end is an error} -body {
     error_code {measure::average {0 1 2} {1 1 1} 0.5 3.0}
 } -result {MEASURE TRUNCATED}
 
+# duty cycle
+proc pulse_train {periods high} {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= $periods * 1000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set phase [expr {fmod($t, 1e-9)}]
+        set rise [expr {min(1.0, max(0.0, ($phase - 0.1e-9) / 20e-12 + 0.5))}]
+        set fall [expr {min(1.0, max(0.0, ($phase - 0.1e-9 - $high) / 20e-12 + 0.5))}]
+        lappend time $t
+        lappend values [expr {1.8 * ($rise - $fall)}]
+    }
+    list $time $values
+}
+
+proc triangle {periods} {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= $periods * 1000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set phase [expr {fmod($t, 1e-9) / 1e-9}]
+        lappend time $t
+        lappend values [expr {1.8 * (1.0 - 2.0 * abs($phase - 0.5))}]
+    }
+    list $time $values
+}
+
+test duty-tone {one side of a sine tone is above its middle half the time} -body {
+    set wave [load tone_1g_lag90]
+    near [measure::duty_cycle [measure::column $wave time] [measure::column $wave v(loip)] 0.9 5e-9 35e-9] 0.5 0.002
+} -result 1
+
+test duty-skewed {the 40% side of the skewed case reads 0.40 and its complement 0.60} -body {
+    set wave [load skewed_duty]
+    set time [measure::column $wave time]
+    list [near [measure::duty_cycle $time [measure::column $wave v(loip)] 0.9 5e-9 35e-9] 0.4 0.002] \
+        [near [measure::duty_cycle $time [measure::column $wave v(loin)] 0.9 5e-9 35e-9] 0.6 0.002]
+} -result {1 1}
+
+test duty-threshold {a triangle is above a quarter of its swing 75% of the time and above three quarters 25%} -body {
+    lassign [triangle 8] time values
+    list [near [measure::duty_cycle $time $values 0.45 0.2e-9 7.8e-9] 0.75 0.002] \
+        [near [measure::duty_cycle $time $values 1.35 0.2e-9 7.8e-9] 0.25 0.002]
+} -result {1 1}
+
+test duty-whole-periods {a window that starts and ends while high still reads the 30% of whole periods} -body {
+    # rising edges at 1.1, 2.1 and 3.1 ns; time above over the whole window would read 1.05 / 3.15
+    lassign [pulse_train 4 0.3e-9] time values
+    near [measure::duty_cycle $time $values 0.9 0.2e-9 3.35e-9] 0.3 0.001
+} -result 1
+
+test duty-flat {a stalled output has no duty cycle} -body {
+    set wave [load flat]
+    error_code {measure::duty_cycle [measure::column $wave time] [measure::column $wave v(loip)] 0.9 0 40e-9}
+} -result {MEASURE NOOSC}
+
+test duty-one-edge {a window with one rising edge holds no whole period} -body {
+    lassign [pulse_train 4 0.3e-9] time values
+    error_code {measure::duty_cycle $time $values 0.9 0.5e-9 1.5e-9}
+} -result {MEASURE NOOSC}
+
+test duty-empty {no samples is an error} -body {
+    error_code {measure::duty_cycle {} {} 0.9 0 1e-9}
+} -result {MEASURE SHORT}
+
+test duty-word {a value that is no number is an error} -body {
+    lassign [pulse_train 4 0.3e-9] time values
+    error_code {measure::duty_cycle $time [lreplace $values 1500 1500 high] 0.9 0 4e-9}
+} -result {MEASURE GARBLED}
+
+test duty-word-threshold {a threshold that is no number is an error} -body {
+    lassign [pulse_train 4 0.3e-9] time values
+    error_code {measure::duty_cycle $time $values half 0 4e-9}
+} -result {MEASURE GARBLED}
+
+test duty-unequal {times and values of different lengths are an error} -body {
+    lassign [pulse_train 4 0.3e-9] time values
+    error_code {measure::duty_cycle $time [lrange $values 1 end] 0.9 0 4e-9}
+} -result {MEASURE GARBLED}
+
+test duty-backwards-window {a window that ends before it starts is an error} -body {
+    lassign [pulse_train 4 0.3e-9] time values
+    catch {measure::duty_cycle $time $values 0.9 3e-9 1e-9}
+} -result 1
+
 # settling of bias lines
 proc exponential {tau final overshoot} {
     set time {}

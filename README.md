@@ -58,7 +58,8 @@ Note that active power is 3.94 mW against 4 mW at tt, and `range_high` has 0.85%
 The project needs the tools of this machine's chip image: ngspice, xschem, Magic, Tcl with tcltest, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the
-pending list `signoff/pending`.
+pending list `signoff/pending`. The datasheet plots also need matplotlib for the system's `python3`, which
+the image lacks, so install it once with `python3 -m pip install --user matplotlib`.
 
 | Command | What it does |
 |---|---|
@@ -68,7 +69,9 @@ pending list `signoff/pending`.
 Other targets: `make layout` draws the core into `build/layout`, `make plot` draws its picture
 (`doc/whelo_core_layout.png`, with the Python of `$PYTHON_EXE`, which has the klayout module), and `make
 crossings` runs each block's shortest bench at the supply, temperature and passive crossings and writes
-`runs/crossings.md`.
+`runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners, `iq` with 20 mismatch samples
+at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
+`doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`.
 
 `make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
 kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
