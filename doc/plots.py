@@ -9,17 +9,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 RECORD = ROOT / "runs" / "datasheet_plots.md"
-CONFIG = "signoff/whelo.toml"
 
 DCO_RUNS = {"tt": "dco_tt", "ss_cold": "dco_ss_cold", "ff_hot": "dco_ff_hot"}
 IQ_RUN = "iq_tt"
@@ -27,7 +23,7 @@ IQ_SAMPLES = 20
 LO_RUN = "lo_ss_cold"
 LO_CORNER = "ss_cold"
 
-# the lo bench's late window and the measure package's edge hysteresis
+# the lo bench's late window and measure::wake's settings
 LATE_FROM = 210e-9
 HYSTERESIS = 0.1
 TOLERANCE = 0.01
@@ -38,6 +34,7 @@ COLOURS = {"ss_cold": "tab:blue", "tt": "black", "ff_hot": "tab:red"}
 OUTPUTS = ["doc/frequency_code.png", "doc/frequency_code.txt", "doc/iq_histogram.png", "doc/iq_histogram.txt",
            "doc/wake_ss_cold.png", "doc/wake_ss_cold.txt", "runs/datasheet_plots.md"]
 
+plt.switch_backend("Agg")
 plt.rcParams.update({"font.size": 10, "axes.titlesize": 10, "axes.labelsize": 10, "xtick.labelsize": 10,
                      "ytick.labelsize": 10, "legend.fontsize": 10, "figure.dpi": 100, "savefig.dpi": 100})
 
@@ -116,20 +113,20 @@ class Simulation:
             raise PlotError(f"{self.name}: bench {self.bench} printed no {key}")
         return number(self.figures[key], f"{self.name} figure {key}")
 
-    def check(self, key, value, scale=1.0):
-        printed = self.figure(key) * scale
+    def check(self, key, value):
+        printed = self.figure(key)
         if abs(printed - value) > 1e-4 * max(abs(value), 1e-12):
             raise PlotError(f"{self.name}: {key} is {printed:g} in signoff's printout, but {value:g} from the run's files")
 
 
 def save(figure, name):
-    """PNG in a palette of 128 colours, which keeps the LO edges of the wake-up diagram under 100 kB."""
+    """PNG in a palette of 256 colours, which keeps the LO edges of the wake-up diagram under 100 kB."""
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     plt.close(figure)
     buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=128).save(DOC / name, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(DOC / name, optimize=True)
 
 
 def corners():
@@ -248,6 +245,9 @@ def iq_histogram(plots):
         if len(seed) != 1:
             raise PlotError(f"{folder}/run.sp sets no single seed")
         seeds.append(int(seed[0]))
+    codes = re.findall(r"(?m)^\.param code=(\d+)\s*$", read_text(folders[0] / "run.sp"))
+    if not codes:
+        raise PlotError(f"{folders[0]}/run.sp sets no code")
 
     mean, sigma = errors.mean(), errors.std(ddof=1)
     for row, value in (("iq_mean", mean), ("iq_sigma", sigma)):
@@ -273,7 +273,7 @@ def iq_histogram(plots):
     axes.grid(True, linewidth=0.4)
     axes.legend(loc="upper right")
     save(figure, "iq_histogram.png")
-    return simulation, base, errors, seeds, mean, sigma
+    return simulation, base, errors, seeds, int(codes[-1]), mean, sigma
 
 
 # wake-up timing at ss_cold
@@ -379,7 +379,7 @@ def wake_diagram(plots):
     middle.set_ylabel("LO (V)")
     band = (settled * (1 - TOLERANCE) / 1e6, settled * (1 + TOLERANCE) / 1e6)
     bottom.axhspan(*band, color="tab:green", alpha=0.25, linewidth=0,
-                   label=f"{settled / 1e6:.1f} MHz ± 1%, settled from {LATE_FROM * 1e9:.0f} ns")
+                   label=f"{settled / 1e6:.1f} MHz ± 1%, the mean from {LATE_FROM * 1e9:.0f} to {time[-1] * 1e9:.0f} ns")
     bottom.plot(rising[1:] * 1e9, cycles / 1e6, color="black", marker=".", markersize=3, linewidth=0.6,
                 label="each cycle")
     bottom.set_ylabel("f (MHz)")
@@ -391,13 +391,11 @@ def wake_diagram(plots):
     bottom.plot([], [], color="gray", linestyle=":", label="PD release")
     bottom.plot([], [], color="tab:red", linestyle="--", label=f"within 1%, {wake * 1e9:.1f} ns after release")
     middle.legend(loc="upper right", ncols=2, framealpha=1)
-    bottom.legend(loc="lower right", framealpha=1)
-    if bottom.get_xlim()[1] < LATE_FROM * 1e9:
-        bottom.set_ylim(top=max(band[1], cycles[rising[1:] < bottom.get_xlim()[1] * 1e-9].max() / 1e6) + 10)
+    bottom.legend(loc="upper right", framealpha=1)
     # the late window and the cycles after wake-up add nothing but a solid band of LO edges
     bottom.set_xlim(0, max(100.0, math.ceil(wake_at / 20) * 20 + 40))
     save(figure, "wake_ss_cold.png")
-    return simulation, folder, release, settled, wake, len(rising)
+    return simulation, folder, release, settled, wake
 
 
 # caption records and the run record
@@ -423,8 +421,8 @@ def main():
                      if line[3:] not in OUTPUTS]
 
     dco, dco_lines, dco_table = frequency_code(plots, names)
-    iq, iq_folder, errors, seeds, mean, sigma = iq_histogram(plots)
-    lo, lo_folder, release, settled, wake, edges = wake_diagram(plots)
+    iq, iq_folder, errors, seeds, iq_code, mean, sigma = iq_histogram(plots)
+    lo, lo_folder, release, settled, wake = wake_diagram(plots)
     duty = lo.figure("duty_pct")
     code = int(lo.figure("code"))
 
@@ -442,7 +440,7 @@ def main():
         f"command: {iq.command}",
         f"run folder: {show(iq_folder)}",
         f"netlists: {iq.netlists}",
-        f"corner: tt ({names['tt']}), code 40, seeds {min(seeds)} to {max(seeds)}",
+        f"corner: tt ({names['tt']}), code {iq_code}, seeds {min(seeds)} to {max(seeds)}",
         f"I/Q phase error over {IQ_SAMPLES} samples: mean {mean:.3f} deg, sigma {sigma:.3f} deg, "
         f"mean - 3 sigma {mean - 3 * sigma:.2f} deg, mean + 3 sigma {mean + 3 * sigma:.2f} deg, "
         f"least {errors.min():.3f} deg, greatest {errors.max():.3f} deg",
@@ -471,6 +469,8 @@ def main():
         "its caption data in a `.txt` of the same name) are drawn by `doc/plots.py` from the five simulations below,",
         f"which `make datasheet-plots` ran on {simulated}, three at most at once.{drawn} Each dco run gives",
         "`--at` its corner's own supply, which keeps the two dco rows that name another supply from adding runs.",
+        "Those rows (`range_high_ss_1v98` and `range_low_ff_1v62`) are therefore judged here at the corner's own",
+        "supply, not at theirs.",
         "",
         "| Simulation | Command | Minutes |", "|---|---|---|",
         *[f"| {simulation.name} | `{simulation.command}` | {simulation.seconds / 60:.1f} |" for simulation in simulations],
@@ -480,13 +480,13 @@ def main():
         "",
         "## LO frequency against code", "",
         "Transistor sweep of the `dco` bench (bias, DAC and the extracted core, 12 ns a code).", "",
-        "| Corner | Conditions | Code 0 (MHz) | Code 127 (MHz) | Largest step (MHz) | at code | Code nearest 1.00 GHz | its frequency (MHz) |",
+        "| Corner | Conditions | Code 0 (MHz) | Code 127 (MHz) | Largest step (MHz) | Step at code | Code nearest 1.00 GHz | its frequency (MHz) |",
         "|---|---|---|---|---|---|---|---|",
         *[f"| {row[0]} | {row[1]} | {row[2]:.1f} | {row[3]:.1f} | {row[4]:.1f} | {row[5]} to {row[5] + 1} | {row[6]} | {row[7]:.1f} |"
           for row in dco_table],
         "",
         "## I/Q phase error", "",
-        f"`iq` at tt, code 40, {IQ_SAMPLES} mismatch samples (seeds {min(seeds)} to {max(seeds)}), sigma as the sample "
+        f"`iq` at tt, code {iq_code}, {IQ_SAMPLES} mismatch samples (seeds {min(seeds)} to {max(seeds)}), sigma as the sample "
         "standard deviation.", "",
         "| Mean (deg) | Sigma (deg) | Mean - 3 sigma (deg) | Mean + 3 sigma (deg) | Least (deg) | Greatest (deg) |",
         "|---|---|---|---|---|---|",
@@ -496,9 +496,9 @@ def main():
         f"Final run of the `lo` bench at ss_cold ({names[LO_CORNER]}), at the code of its own search. The settled",
         f"frequency is the mean over {LATE_FROM * 1e9:.0f} ns to the end of the run, and the duty cycle is LOIP's time above",
         "VDD/2 over whole periods of the same window.", "",
-        "| Code | PD release (ns) | Settled (MHz) | Wake-up to 1% (ns) | LOIP duty cycle (%) | Rising edges |",
+        "| Code | PD release (ns) | Settled (MHz) | Wake-up to 1% (ns) | LOIP duty cycle (%) | Q behind I (deg) |",
         "|---|---|---|---|---|---|",
-        f"| {code} | {release * 1e9:.2f} | {settled / 1e6:.1f} | {wake * 1e9:.1f} | {duty:.1f} | {edges} |",
+        f"| {code} | {release * 1e9:.2f} | {settled / 1e6:.1f} | {wake * 1e9:.1f} | {duty:.1f} | {lo.figure('lag_deg'):.2f} |",
         "",
         "## signoff's printout", "",
     ]
