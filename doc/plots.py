@@ -379,7 +379,7 @@ def wake_diagram(plots):
     middle.set_ylabel("LO (V)")
     band = (settled * (1 - TOLERANCE) / 1e6, settled * (1 + TOLERANCE) / 1e6)
     bottom.axhspan(*band, color="tab:green", alpha=0.25, linewidth=0,
-                   label=f"{settled / 1e6:.1f} MHz ± 1%, the mean from {LATE_FROM * 1e9:.0f} to {time[-1] * 1e9:.0f} ns")
+                   label=f"settled {settled / 1e6:.1f} MHz ± 1%")
     bottom.plot(rising[1:] * 1e9, cycles / 1e6, color="black", marker=".", markersize=3, linewidth=0.6,
                 label="each cycle")
     bottom.set_ylabel("f (MHz)")
@@ -390,8 +390,8 @@ def wake_diagram(plots):
         axes.grid(True, linewidth=0.4)
     bottom.plot([], [], color="gray", linestyle=":", label="PD release")
     bottom.plot([], [], color="tab:red", linestyle="--", label=f"within 1%, {wake * 1e9:.1f} ns after release")
-    middle.legend(loc="upper right", ncols=2, framealpha=1)
-    bottom.legend(loc="upper right", framealpha=1)
+    middle.legend(loc="center left", framealpha=1)
+    bottom.legend(loc="center right", framealpha=1)
     # the late window and the cycles after wake-up add nothing but a solid band of LO edges
     bottom.set_xlim(0, max(100.0, math.ceil(wake_at / 20) * 20 + 40))
     save(figure, "wake_ss_cold.png")
