@@ -71,7 +71,8 @@ Other targets: `make layout` draws the core into `build/layout`, `make plot` dra
 crossings` runs each block's shortest bench at the supply, temperature and passive crossings and writes
 `runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners, `iq` with 20 mismatch samples
 at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
-`doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`.
+`doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`. It took 36.5 minutes at
+commit fdc20e3, with other work on the machine.
 
 `make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
 kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
@@ -91,5 +92,5 @@ the R1 and R3 benches at every corner and records them in `runs/design_benches.t
 | `tests/` | tcltest suite of the measurement package, its cases and the planted faults |
 | `layout/` | the Magic Tcl script that draws the core, and the script of its plot |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and the datasheet's plots with their script |
 | `runs/` | recorded results of runs too long for CI |

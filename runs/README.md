@@ -6,6 +6,7 @@
 | `dco_codes_tt.csv`, `dco_codes_ss_cold.csv`, `dco_codes_ff_hot.csv` | `bench/post/dco.tcl`, frequency of every code in MHz, extracted core | the same run, bench `dco` |
 | `crossings.md` | `make crossings` (`bench/crossings.tcl`) | commit cdc181d |
 | `dac_mismatch.md` | `signoff sim` of `dac_dc` with samples, then `bench/post/dac_mismatch.tcl` | commit 2f1fe62 |
+| `datasheet_plots.md`, with `doc/frequency_code.png`, `doc/iq_histogram.png`, `doc/wake_ss_cold.png` and their `.txt` caption data | `make datasheet-plots` (`doc/plots.py`) | commit fdc20e3, five `signoff sim` runs |
 | `design_benches.txt` | `make design-benches` | the working tree of commit ac384f8, before the core was drawn |
 
 ## Crossings
