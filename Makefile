@@ -89,7 +89,7 @@ PLOT_SIM := signoff sim signoff/whelo.toml
 # Each dco run is given its corner's own supply with --at, because the two dco rows that name another
 # supply would otherwise add a run at that supply. signoff sim exits 1 on a missed row as on a failed run,
 # so every run's exit status and printout are kept, and doc/plots.py tells the two apart.
-datasheet-plots: netlists layout
+datasheet-plots: netlists layout model
 	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
 	@git rev-parse --short HEAD > $(PLOTS)/commit
 	@git status --porcelain --untracked-files=no > $(PLOTS)/changes
