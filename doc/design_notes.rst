@@ -322,3 +322,29 @@ moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and rea
 reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the lag read
 over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to 100 ps,
 since the ring runs for only 90 ns before the long PD spell.
+
+Calibration logic and model
+---------------------------
+
+``whelo_cal`` and its benches are described in the calibration document (``doc/calibration.rst``). The
+``cal`` bench runs it in Verilator through ngspice's ``d_cosim`` around the Verilog-A model, whose parameters
+come from the block runs of the same corner, with CLK32 through a sky130hd buffer and DIV into one sky130hd
+flip-flop's clock pin.
+
+**Slow counter with ABC.** Yosys with ABC made the DIV counter's carry chain slow, with a minimum DIV period of
+7.0 ns at the flow's slow corner. With ``SYNTH_ARGS = -noabc`` it is 4.3 ns, with 30 fewer cells
+(``bench/flow.tcl``, commit e9f9f21).
+
+**Tie cell beside a flip-flop.** The reset synchroniser's constant input became a ``conb_1`` placed against a
+flip-flop, which can break the kit's npc.2 rule. ``flow/padding.tcl``, run before every legalisation step,
+keeps it one site from its neighbours.
+
+**Clock groups dropped the reset path.** A clock-group constraint between CLK32 and DIV would have dropped
+every check between them, the asynchronous reset of the DIV counter included. The crossings are bounded to
+8.0 ns with no hold check instead, so the path from ``rst_n`` to the counter's reset stays timed.
+
+**LO loads made the calibration run too long.** The first ``cal`` deck loaded the model's four LO outputs with
+the bench's NMOS gate loads and held the step at 50 ps. The 38 us run had not finished after 20 minutes at tt,
+and a 4 us piece of it took 5 minutes. Without the LO loads and with the step left to ngspice the same piece
+took 12 s, and DIV times 16 read 1117.26 MHz against 1117.16 MHz with the 50 ps step. The LO outputs are now
+open in ``cal``, because the logic sees only DIV, and the frequency is taken from DIV's edges.
