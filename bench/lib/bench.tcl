@@ -21,12 +21,15 @@ proc ::bench::figure {name value {format %.6g}} {
     puts [format "%s = $format" $name $value]
 }
 
-# one ngspice run, in the run folder, with one thread
-proc ::bench::ngspice {deck log} {
+# one ngspice run, in the run folder, with one thread and any further lines of .spiceinit
+proc ::bench::ngspice {deck log {settings {}}} {
     set folder [file dirname $deck]
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1"
     puts $init "set ngbehavior=hsa"
+    foreach line $settings {
+        puts $init $line
+    }
     close $init
     set status [catch {
         exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"

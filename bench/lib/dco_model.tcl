@@ -13,10 +13,10 @@ namespace eval ::dco_model {
 
     # The ring wakes at the highest current and steps down from there, because at the lowest
     # current the start-up guard can hold it for longer than the bench waits. After a step the
-    # frequency settles with about 5 ns, so each step dwells 28 ns and is read over its last 8.
+    # frequency settles with about 5 ns, so each step dwells 36 ns and is read over its last 8.
     variable release 5e-9
     variable first 60e-9
-    variable dwell 28e-9
+    variable dwell 36e-9
     variable window 8e-9
 }
 
@@ -68,6 +68,13 @@ proc ::dco_model::osdi {} {
     return ".control\npre_osdi $library\n.endc"
 }
 
+# dco_model::ngspice DECK LOG: one ngspice run that sees the kit's models as signoff's own decks do
+proc ::dco_model::ngspice {deck log} {
+    # Without ng_nomodcheck the BSIM4 check sets A2 to 1 and A1 to 0 in some ff bins, which moves
+    # the ring by up to 0.3% at ff_hot against every deck bench.
+    bench::ngspice $deck $log {"set ng_nomodcheck"}
+}
+
 # number printed by "print name" in an ngspice log
 proc ::dco_model::Printed {text name log} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
@@ -113,7 +120,7 @@ print itail_code0}
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    set text [bench::ngspice $deck $log]
+    set text [ngspice $deck $log]
 
     set offset [Printed $text itail_code0 $log]
     if {$offset <= 0} {
@@ -172,7 +179,7 @@ wrdata @DATA@ v(pd) i(vmeter)
 .endc
 .end}]
     close $channel
-    bench::ngspice $deck [file join $folder wake.log]
+    ngspice $deck [file join $folder wake.log]
 
     set wave [measure::read_wave $data -until $stop]
     set time [measure::column $wave time]
@@ -249,7 +256,7 @@ wrdata @DATA@ v(loip) v(loin) i(vmeter)
 .endc
 .end}]
     close $channel
-    bench::ngspice $deck [file join $folder ring.log]
+    ngspice $deck [file join $folder ring.log]
 
     set wave [measure::read_wave $data -until $stop]
     set time [measure::column $wave time]

@@ -3,7 +3,7 @@
 | File | Written by | Run |
 |---|---|---|
 | `signoff_table.md` | `signoff run signoff/whelo.toml`, its `spec/table.md` | `.ci/run` of commit 3a27248 in a clean clone |
-| `dco_codes_tt.csv`, `dco_codes_ss_cold.csv`, `dco_codes_ff_hot.csv` | `bench/post/dco.tcl`, frequency of every code in MHz, extracted core | the same run, bench `dco` |
+| `dco_codes_tt.csv`, `dco_codes_ss_cold.csv`, `dco_codes_ff_hot.csv` | the post script of the `dco` deck at that commit, frequency of every code in MHz, extracted core | the same run, bench `dco` |
 | `crossings.md` | `make crossings` (`bench/crossings.tcl`) | commit cdc181d |
 | `dac_mismatch.md` | `signoff sim` of `dac_dc` with samples, then `bench/post/dac_mismatch.tcl` | commit 2f1fe62 |
 | `design_benches.txt` | `make design-benches` | the working tree of commit ac384f8, before the core was drawn |
