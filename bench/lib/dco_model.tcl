@@ -13,7 +13,7 @@ namespace eval ::dco_model {
 
     # The ring wakes at the highest current and steps down from there, because at the lowest
     # current the start-up guard can hold it for longer than the bench waits. After a step the
-    # frequency settles with about 5 ns, so each step dwells 36 ns and is read over its last 8.
+    # frequency settles with 5 to 7 ns, so each step dwells 36 ns and is read over its last 8.
     variable release 5e-9
     variable first 60e-9
     variable dwell 36e-9

@@ -41,7 +41,8 @@ schematics. The whole table is in `runs/signoff_table.md`.
 | startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.87 | 89.87 | 89.87 | met |
 | wake_stretch (ns, stretch) | at most 80 | 38.8 | 40.3 | 41.2 | met |
 | pushing at code 40 (MHz per 100 mV, stretch) | at most 20 | 28.9 | | | missed |
-| cal_error, model_agreement, logic and flow rows | | | | | not built, pending |
+| model_agreement: model against transistors over the codes (%) | at most 2 | | | | not in this run (Model below) |
+| cal_error, logic and flow rows | | | | | not built, pending |
 
 The project's own rows are met in the same run, except `top_code_budget`: code 127 reaches 1008.5 MHz at
 ss_cold against the 1.10 GHz budget, which three layouts did not reach (design notes, Layout). Code 0 stays
@@ -53,9 +54,46 @@ drawn core is clean in DRC and LVS, covers 11307 um2, and its planted fault `cro
 
 Note that active power is 3.94 mW against 4 mW at tt, and `range_high` has 0.85% to spare at ss_cold.
 
+## Model
+
+`model/whelo_dco.va` is the macro's Verilog-A model for OpenVAF, for records too long for transistors
+such as the calibration. The code's bits, each read through a tanh about VDD/2, add the DAC's bit currents
+to its offset current. After PD release that current rises in first order with `tau_wake`, and the ring's
+frequency at the current comes from six points of f(I), joined by a monotonic cubic. The phase is
+integrated with `idt` and stops in PD. LOIP, LOIN, LOQP and LOQN (Q lags I by 90 degrees) and DIV (the
+phase over 16) are smooth functions of the phase, driven rail to rail through 200 ohm. `make model`
+compiles it into `build/model/whelo_dco.osdi`, which `signoff/whelo.toml` loads into every simulation.
+
+The `dco` bench measures the parameters at its own corner (`bench/lib/dco_model.tcl`) before it sweeps the
+128 codes, first on transistors as before and then on the model with the same stimulus. Its run folder
+keeps both sweeps in `dco_codes.csv` and the parameters in `model.params`.
+
+| Parameters | Block run |
+|---|---|
+| `i_offset`, `i_bit0` to `i_bit6` | bias and DAC into the core's own ITAIL diode (`whelo_core_bias`), DC at code 0 and at each bit alone |
+| `tau_wake` | bias and DAC at code 64 after PD release, ITAIL's settling time to 1% divided by ln 100 |
+| `i1` to `i6`, `f1` to `f6` | drawn core fed by a kit PMOS mirror at six currents from 0.9 times code 0's current to 1.05 times code 127's, stepped down from the highest |
+
+The results below come from `signoff sim signoff/whelo.toml dco --corner X --at vdd=Y` of commit 913638f,
+with up to three runs at once on this machine's shared 8 cores. The transistor figures are those of the
+results table above.
+
+| Corner | model_error_pct | at code | model, code 0 to 127 (MHz) | block runs (s) | transistor sweep (s) | model sweep (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.21 | 2 | 722.6 to 1314.7 | 78 | 902 | 51 |
+| ss_cold | 0.16 | 2 | 626.1 to 1008.9 | 73 | 830 | 54 |
+| ss_cold at 1.98 V | 0.22 | 2 | 683.5 to 1320.3 | 73 | 886 | 48 |
+| ff_hot | 0.34 | 92 | 774.0 to 1528.5 | 79 | 905 | 53 |
+| ff_hot at 1.62 V | 0.20 | 32 | 771.9 to 1286.4 | 70 | 881 | 58 |
+
+The model reads 0.16 to 0.25% high at the lowest codes. The sweep changes the code every 12 ns, and the ring
+follows a change of current with a time constant of 5 to 7 ns (cycle periods after the steps of the bench's
+ring run at tt), so the transistors there lag their settled frequency, which is what the model gives. At ff_hot the worst code (92) is a transistor reading 4 MHz
+below both of its neighbours' trend, and the other codes agree within 0.25%.
+
 ## Set-up
 
-The project needs the tools of this machine's chip image: ngspice, xschem, Magic, Tcl with tcltest, the
+The project needs the tools of this machine's chip image: ngspice, OpenVAF, xschem, Magic, Tcl with tcltest, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list `signoff/pending`.
@@ -65,7 +103,7 @@ pending list `signoff/pending`.
 | `make lo` | netlists the cells, draws the core and runs the whole macro at tt: code search for 1.00 GHz, wake-up, power |
 | `make check` | the measurement tests, then `signoff run` on every configuration in `signoff/` (CI runs this) |
 
-Other targets: `make layout` draws the core into `build/layout`, `make plot` draws its picture
+Other targets: `make model` compiles the Verilog-A model, `make layout` draws the core into `build/layout`, `make plot` draws its picture
 (`doc/whelo_core_layout.png`, with the Python of `$PYTHON_EXE`, which has the klayout module), and `make
 crossings` runs each block's shortest bench at the supply, temperature and passive crossings and writes
 `runs/crossings.md`.
@@ -83,7 +121,8 @@ the R1 and R3 benches at every corner and records them in `runs/design_benches.t
 |---|---|
 | `xschem/` | leaf cells and their sub-blocks as xschem schematics |
 | `cells/whelo.spice` | the hand-written top level |
-| `bench/` | ngspice decks, the `lo` bench in Tcl, post scripts and bench fixtures |
+| `model/` | the Verilog-A DCO model |
+| `bench/` | ngspice decks, the `lo` and `dco` benches in Tcl with their library, post scripts and bench fixtures |
 | `measure/` | the Tcl measurement package that every frequency, phase and settling figure comes from |
 | `tests/` | tcltest suite of the measurement package, its cases and the planted faults |
 | `layout/` | the Magic Tcl script that draws the core, and the script of its plot |
