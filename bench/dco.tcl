@@ -70,7 +70,7 @@ wrdata @DATA@ v(loip) v(loin)
 .endc
 .end}]
     close $channel
-    dco_model::ngspice $deck [file join $folder $name.log]
+    bench::ngspice $deck [file join $folder $name.log]
 
     set wave [measure::read_wave $data -until [expr {$start + $count * $dwell}]]
     set frequencies [measure::code_frequencies [measure::column $wave time] \

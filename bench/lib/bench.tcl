@@ -27,6 +27,11 @@ proc ::bench::ngspice {deck log {settings {}}} {
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1"
     puts $init "set ngbehavior=hsa"
+
+    # Without ng_nomodcheck the BSIM4 check sets A2 to 1 and A1 to 0 in some ff bins, which moved the
+    # ring by up to 0.3% at ff_hot against the deck benches, which signoff runs with it set.
+    puts $init "set ng_nomodcheck"
+    puts $init "set norefvalue"
     foreach line $settings {
         puts $init $line
     }

@@ -68,13 +68,6 @@ proc ::dco_model::osdi {} {
     return ".control\npre_osdi $library\n.endc"
 }
 
-# dco_model::ngspice DECK LOG: one ngspice run that sees the kit's models as signoff's own decks do
-proc ::dco_model::ngspice {deck log} {
-    # Without ng_nomodcheck the BSIM4 check sets A2 to 1 and A1 to 0 in some ff bins, which moves
-    # the ring by up to 0.3% at ff_hot against every deck bench.
-    bench::ngspice $deck $log {"set ng_nomodcheck"}
-}
-
 # number printed by "print name" in an ngspice log
 proc ::dco_model::Printed {text name log} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
@@ -120,7 +113,7 @@ print itail_code0}
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    set text [ngspice $deck $log]
+    set text [bench::ngspice $deck $log]
 
     set offset [Printed $text itail_code0 $log]
     if {$offset <= 0} {
@@ -179,7 +172,7 @@ wrdata @DATA@ v(pd) i(vmeter)
 .endc
 .end}]
     close $channel
-    ngspice $deck [file join $folder wake.log]
+    bench::ngspice $deck [file join $folder wake.log]
 
     set wave [measure::read_wave $data -until $stop]
     set time [measure::column $wave time]
@@ -256,7 +249,7 @@ wrdata @DATA@ v(loip) v(loin) i(vmeter)
 .endc
 .end}]
     close $channel
-    ngspice $deck [file join $folder ring.log]
+    bench::ngspice $deck [file join $folder ring.log]
 
     set wave [measure::read_wave $data -until $stop]
     set time [measure::column $wave time]
