@@ -348,3 +348,31 @@ the bench's NMOS gate loads and held the step at 50 ps. The 38 us run had not fi
 and a 4 us piece of it took 5 minutes. Without the LO loads and with the step left to ngspice the same piece
 took 12 s, and DIV times 16 read 1117.26 MHz against 1117.16 MHz with the 50 ps step. The LO outputs are now
 open in ``cal``, because the logic sees only DIV, and the frequency is taken from DIV's edges.
+
+**Operating point of bias, DAC and extracted core.** The model's DC run first held the whole extracted core on
+ITAIL, and its operating point had not converged after 10 minutes. The DAC is now loaded by the core's own
+ITAIL diode (``whelo_core_bias``) alone, as in ``dac_dc``.
+
+**Ring held by the guard at the lowest currents.** Woken from PD at 28 to 33 uA, the ring of the f(I) run was
+held by the start-up guard for more than 55 ns, longer than the run waited. The run now wakes the ring at its
+highest current and steps down, and the ring runs down to 24 uA that way.
+
+**Settling after a current step.** The ring follows a step of current with a time constant of 5 to 7 ns, and
+a 20 ns dwell read about 0.3% high. Each step of the f(I) run now dwells 36 ns and is read over its last 8 ns.
+The same lag is why the model reads 0.16 to 0.25% above the 128-code transistor sweep at the lowest codes,
+where that sweep changes the code every 12 ns.
+
+**Interpolation of f(I).** Monotonic cubic slopes taken as harmonic means gave 0.5% between the points. The
+slopes are now those of the parabola through each point and its neighbours, limited as Fritsch and Carlson
+do, which gives 0.07%.
+
+**Model check in command benches.** ngspice's BSIM4 model check sets A2 to 1 and A1 to 0 in some ff bins
+unless ``ng_nomodcheck`` is set, which signoff sets for its own decks. The command benches wrote their own
+``.spiceinit`` without it, so their ff figures came from other device parameters than the deck benches', and
+the ring moved by up to 0.26% at a code at ff_hot. ``bench::ngspice`` now sets it for every command bench
+(``lo``, ``dco`` and ``cal``).
+
+**The lo bench timed out under load.** In the ``.ci/run`` of commit cc94aaa, run while ``make datasheet-plots``
+kept three more simulations going on the same 8 cores, ``lo`` at ff_hot had finished its search and its
+wake-up run after 26 minutes and was stopped by the bench's 30-minute limit during its code-127 run. ``lo`` at
+tt took 27.5 minutes in the same run, and ``dco`` 26 minutes in the plot job. Both benches now have 45 minutes.

@@ -2,21 +2,21 @@
 
 The datasheet's plots in `doc/` (`frequency_code.png`, `iq_histogram.png` and `wake_ss_cold.png`, each with
 its caption data in a `.txt` of the same name) are drawn by `doc/plots.py` from the five simulations below,
-which `make datasheet-plots` ran on commit fdc20e3, a clean tree, three at most at once. The pictures were drawn again from the same runs at commit 1780955, a clean tree. Each dco run gives
+which `make datasheet-plots` ran on commit cc94aaa, a clean tree, three at most at once. Each dco run gives
 `--at` its corner's own supply, which keeps the two dco rows that name another supply from adding runs.
 Those rows (`range_high_ss_1v98` and `range_low_ff_1v62`) are therefore judged here at the corner's own
 supply, not at theirs.
 
 | Simulation | Command | Minutes |
 |---|---|---|
-| dco_tt | `signoff sim signoff/whelo.toml dco --corner tt --at vdd=1.8 -j 1 --out build/plots/dco_tt` | 17.6 |
-| dco_ss_cold | `signoff sim signoff/whelo.toml dco --corner ss_cold --at vdd=1.62 -j 1 --out build/plots/dco_ss_cold` | 17.0 |
-| dco_ff_hot | `signoff sim signoff/whelo.toml dco --corner ff_hot --at vdd=1.98 -j 1 --out build/plots/dco_ff_hot` | 17.1 |
-| iq_tt | `signoff sim signoff/whelo.toml iq --corner tt --samples 20 -j 2 --out build/plots/iq_tt` | 18.1 |
-| lo_ss_cold | `signoff sim signoff/whelo.toml lo --corner ss_cold -j 1 --out build/plots/lo_ss_cold` | 18.9 |
+| dco_tt | `signoff sim signoff/whelo.toml dco --corner tt --at vdd=1.8 -j 1 --out build/plots/dco_tt` | 25.7 |
+| dco_ss_cold | `signoff sim signoff/whelo.toml dco --corner ss_cold --at vdd=1.62 -j 1 --out build/plots/dco_ss_cold` | 25.4 |
+| dco_ff_hot | `signoff sim signoff/whelo.toml dco --corner ff_hot --at vdd=1.98 -j 1 --out build/plots/dco_ff_hot` | 26.5 |
+| iq_tt | `signoff sim signoff/whelo.toml iq --corner tt --samples 20 -j 2 --out build/plots/iq_tt` | 27.4 |
+| lo_ss_cold | `signoff sim signoff/whelo.toml lo --corner ss_cold -j 1 --out build/plots/lo_ss_cold` | 28.5 |
 
 Every run gave its figures. signoff judges each run against every row of its bench at that corner, and
-the rows not met were `model_agreement` (not measured, pending), `top_code_budget` (missed on the schematic, pending).
+the rows not met were `top_code_budget` (missed on the schematic, pending).
 
 ## LO frequency against code
 
@@ -51,46 +51,46 @@ VDD/2 over whole periods of the same window.
 ### dco_tt
 
 ```
-dco tt vdd=1.8: f_low_mhz=722.3, f_high_mhz=1314.2, max_step_mhz=8.1163, max_step_code=2, f_code0_mhz=722.3, f_code127_mhz=1314.2
+dco tt vdd=1.8: f_low_mhz=722.3, f_high_mhz=1314.2, max_step_mhz=8.1163, max_step_code=2, f_code0_mhz=722.3, f_code127_mhz=1314.2, model_error_pct=0.21173, model_error_code=2, model_f_low_mhz=722.58, model_f_high_mhz=1314.7
 row range_low, met on the schematic: 722.304 MHz (at most 1000) at tt vdd=1.8
 row range_high, met on the schematic: 1314.2 MHz (at least 1000) at tt vdd=1.8
 row code_step, met on the schematic: 8.11632 MHz (at most 15) at tt vdd=1.8
-row model_agreement, not measured: 1 of 1 runs gave no value: at tt vdd=1.8, no line 'model_error_pct = number' was printed (only: f_low_mhz, f_high_mhz, max_step_mhz, max_step_code, f_code0_mhz, f_code127_mhz); see build/plots/dco_tt/spec/dco/tt_vdd_1.8/run.log
+row model_agreement, met on the schematic: 0.211728 % (at most 2) at tt vdd=1.8
 row range_high_ss_1v98, met on the schematic: 1314.2 MHz (at least 1000) at tt vdd=1.8
 row range_low_ff_1v62, met on the schematic: 722.304 MHz (at most 1000) at tt vdd=1.8
 row top_code_budget, met on the schematic: 1314.2 MHz (at least 1100) at tt vdd=1.8
 row bottom_code_budget, met on the schematic: 722.304 MHz (at most 800) at tt vdd=1.8
-Not a sign-off. Schematic of whelo_bias, whelo_dac, sky130_fd_sc_hd__buf_2; runs in build/plots/dco_tt/spec
+Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias; runs in build/plots/dco_tt/spec
 ```
 
 ### dco_ss_cold
 
 ```
-dco ss_cold vdd=1.62: f_low_mhz=626.13, f_high_mhz=1008.5, max_step_mhz=6.3455, max_step_code=3, f_code0_mhz=626.13, f_code127_mhz=1008.5
+dco ss_cold vdd=1.62: f_low_mhz=626.13, f_high_mhz=1008.5, max_step_mhz=6.3455, max_step_code=3, f_code0_mhz=626.13, f_code127_mhz=1008.5, model_error_pct=0.16124, model_error_code=2, model_f_low_mhz=626.05, model_f_high_mhz=1008.9
 row range_low, met on the schematic: 626.126 MHz (at most 1000) at ss_cold vdd=1.62
 row range_high, met on the schematic: 1008.52 MHz (at least 1000) at ss_cold vdd=1.62
 row code_step, met on the schematic: 6.34547 MHz (at most 15) at ss_cold vdd=1.62
-row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold vdd=1.62, no line 'model_error_pct = number' was printed (only: f_low_mhz, f_high_mhz, max_step_mhz, max_step_code, f_code0_mhz, f_code127_mhz); see build/plots/dco_ss_cold/spec/dco/ss_cold_vdd_1.62/run.log
+row model_agreement, met on the schematic: 0.161239 % (at most 2) at ss_cold vdd=1.62
 row range_high_ss_1v98, met on the schematic: 1008.52 MHz (at least 1000) at ss_cold vdd=1.62
 row range_low_ff_1v62, met on the schematic: 626.126 MHz (at most 1000) at ss_cold vdd=1.62
 row top_code_budget, missed on the schematic: 1008.52 MHz (at least 1100) at ss_cold vdd=1.62
 row bottom_code_budget, met on the schematic: 626.126 MHz (at most 800) at ss_cold vdd=1.62
-Not a sign-off. Schematic of whelo_bias, whelo_dac, sky130_fd_sc_hd__buf_2; runs in build/plots/dco_ss_cold/spec
+Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias; runs in build/plots/dco_ss_cold/spec
 ```
 
 ### dco_ff_hot
 
 ```
-dco ff_hot vdd=1.98: f_low_mhz=773.47, f_high_mhz=1527.7, max_step_mhz=9.4301, max_step_code=8, f_code0_mhz=773.47, f_code127_mhz=1527.7
+dco ff_hot vdd=1.98: f_low_mhz=773.47, f_high_mhz=1527.7, max_step_mhz=9.4301, max_step_code=8, f_code0_mhz=773.47, f_code127_mhz=1527.7, model_error_pct=0.34239, model_error_code=92, model_f_low_mhz=773.95, model_f_high_mhz=1528.5
 row range_low, met on the schematic: 773.471 MHz (at most 1000) at ff_hot vdd=1.98
 row range_high, met on the schematic: 1527.74 MHz (at least 1000) at ff_hot vdd=1.98
 row code_step, met on the schematic: 9.43014 MHz (at most 15) at ff_hot vdd=1.98
-row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot vdd=1.98, no line 'model_error_pct = number' was printed (only: f_low_mhz, f_high_mhz, max_step_mhz, max_step_code, f_code0_mhz, f_code127_mhz); see build/plots/dco_ff_hot/spec/dco/ff_hot_vdd_1.98/run.log
+row model_agreement, met on the schematic: 0.34239 % (at most 2) at ff_hot vdd=1.98
 row range_high_ss_1v98, met on the schematic: 1527.74 MHz (at least 1000) at ff_hot vdd=1.98
 row range_low_ff_1v62, met on the schematic: 773.471 MHz (at most 1000) at ff_hot vdd=1.98
 row top_code_budget, met on the schematic: 1527.74 MHz (at least 1100) at ff_hot vdd=1.98
 row bottom_code_budget, met on the schematic: 773.471 MHz (at most 800) at ff_hot vdd=1.98
-Not a sign-off. Schematic of whelo_bias, whelo_dac, sky130_fd_sc_hd__buf_2; runs in build/plots/dco_ff_hot/spec
+Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias; runs in build/plots/dco_ff_hot/spec
 ```
 
 ### iq_tt
