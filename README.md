@@ -23,14 +23,16 @@ schematics.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/whelo.toml` of commit 3a27248, run by `.ci/run` in a clean
-clone on 2026-12-21 (41.8 minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
+Every figure below comes from `signoff run signoff/whelo.toml` of commit 4aa9595, run by `.ci/run` in a clean
+clone on 2026-12-21 (64.6 minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
 buffers) is extracted from its Magic layout with capacitance only, and the bias, the DAC and the divider are
-schematics. The whole table is in `runs/signoff_table.md`.
+schematics. The model rows run the Verilog-A model with the parameters that its block runs measured at the
+same corner. The whole table is in `runs/signoff_table.md`, and the datasheet (`doc/datasheet.md`) gives the
+same figures for an integrator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 999.3 (code 40) | 999.8 (code 117) | 1000.7 (code 26) | met |
+| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 999.3 (code 40) | 999.8 (code 117) | 1000.5 (code 26) | met |
 | active_power (mW) | at most 4 | 3.94 | | | met |
 | pd_current (uA) | at most 2 | | | 0.025 | met |
 | wake: PD release to within 1% (ns) | at most 150 | 38.8 | 40.3 | 41.2 | met |
@@ -39,18 +41,24 @@ schematics. The whole table is in `runs/signoff_table.md`.
 | code_step: largest adjacent step (MHz) | at most 15 | 8.1 | 6.3 | 9.4 | met |
 | iq_error: I/Q phase, 3 sigma of 20 seeds (deg) | -5 to 5 | -2.42 to 2.09 | | | met |
 | startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.87 | 89.87 | 89.87 | met |
+| cal_error: residual after calibration, model (MHz) | at most 20 | 2.71 (code 41) | 0.91 (code 120) | 1.33 (code 26) | met |
+| model_agreement: model against transistors over the codes (%) | at most 2 | 0.21 | 0.16 | 0.34 | met |
+| logic_bench: failed checks | 0 | 0 | | | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 1.025, 0.195 | | | met |
 | wake_stretch (ns, stretch) | at most 80 | 38.8 | 40.3 | 41.2 | met |
 | pushing at code 40 (MHz per 100 mV, stretch) | at most 20 | 28.9 | | | missed |
-| model_agreement: model against transistors over the codes (%) | at most 2 | | | | not in this run (Model below) |
-| cal_error, logic and flow rows | | | | | not built, pending |
 
 The project's own rows are met in the same run, except `top_code_budget`: code 127 reaches 1008.5 MHz at
 ss_cold against the 1.10 GHz budget, which three layouts did not reach (design notes, Layout). Code 0 stays
 at 773.5 MHz at ff_hot, inside its 0.80 GHz budget. The guard restarts the ring from both stuck states at
-codes 0 and 127 at every corner, and its planted fault `common_mode_tied_low` is caught by
-`startup_stuck_swing`. `latch_shares_main_pair` is caught by `stage_rise`. In `signoff/whelo_core.toml` the
-drawn core is clean in DRC and LVS, covers 11307 um2, and its planted fault `crossover_outside` is caught by
-`core_lag`.
+codes 0 and 127 at every corner. The four planted faults of this configuration are caught:
+`latch_shares_main_pair` by `stage_rise`, `common_mode_tied_low` by `startup_stuck_swing`,
+`cal_window_short` (every window one CLK32 cycle short) by `logic_bench`, and `dac_offset_double` (the DAC's
+offset source at twice its width) by `cal_error`, because code 0 then runs at 1259 MHz at ff_hot and the
+calibration ends in RANGE_ERROR. In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS, covers
+11307 um2, and its planted fault `crossover_outside` is caught by `core_lag`.
 
 Note that active power is 3.94 mW against 4 mW at tt, and `range_high` has 0.85% to spare at ss_cold.
 
@@ -111,11 +119,11 @@ crossings` runs each block's shortest bench at the supply, temperature and passi
 `runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners, `iq` with 20 mismatch samples
 at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
 `doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`. It took 36.5 minutes at
-commit fdc20e3, with other work on the machine.
+commit fdc20e3 with other work on the machine, and about 55 minutes at commit cc94aaa beside a `.ci/run`.
 
 `make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
 kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
-extracted core. `make check` aims at 30 minutes on 8 cores, and took 41.8 minutes in the run of the results
+extracted core. `make check` aims at 30 minutes on 8 cores, and took 64.6 minutes in the run of the results
 above. CI stops a run at 120 minutes, which is CI's own limit and not one
 of the specification. `make design-benches` runs the single-block design benches of `bench/design.toml` and
 the R1 and R3 benches at every corner and records them in `runs/design_benches.txt`.

@@ -1,0 +1,189 @@
+# WHELO datasheet
+
+WHELO is a quadrature local oscillator hard macro for SKY130 that is powered down between packets and is back
+at its calibrated 1.00 GHz within 150 ns of power-down release. A four-stage current-starved ring oscillator
+gives the I and Q outputs, and a 7-bit current DAC sets its tail current and therefore its frequency. There is
+no PLL. Instead, the calibration logic `whelo_cal` counts the LO divided by 16 against a 32 MHz clock and sets
+the DAC code by successive approximation, and the code is then held while the macro sleeps and wakes.
+
+## Block diagram
+
+```
+IREF 20 uA ─► whelo_bias ─ vbp ─► whelo_dac ─ itail ─► whelo_core ─┬─► LOIP LOIN LOQP LOQN   (4 x 50 fF)
+PD ───────────┴────────────────────┴──────────────────────┴─────────┤
+                                                                    └─► whelo_div16 ─► DIV ──┐
+CODE[6:0] ◄──────────────────────────────────────────── whelo_cal (sky130hd) ◄───────────────┘
+                                                          ▲     ▲ CLK32, START, RST_N, PD, TARGET[9:0]
+                                                          └─ BUSY, DONE, RANGE_ERROR, ABORTED
+```
+
+The bias cell turns the 20 uA reference into the DAC's gate line. The DAC sources 32.5 uA plus 0.5 uA per
+code step into the core, whose mirrors starve every inverter of the ring. Stages 1 and 3 are 90 degrees
+apart and drive the I and Q buffers. A TSPC divide-by-16 on LOIP clocks the counter of `whelo_cal`. A
+start-up guard in the core holds the ring in its power-down state until its head line is up, and forces it
+again whenever a stage's outputs sit at one level for a few periods.
+
+## Pins
+
+### Analog macro (`whelo`)
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
+| IREF | input | 20 uA sunk into the macro from a PMOS reference mirror. A series switch cuts it in power-down, so the pin floats up to the reference's compliance and draws nothing. |
+| PD | input | high powers down every branch and forces every internal node to a rail |
+| CODE[6:0] | input | DAC code, CODE[6] is the MSB, frequency rises with code |
+| LOIP, LOIN, LOQP, LOQN | output | rail-to-rail LO for 50 fF each, Q lags I by 90 degrees |
+| DIV | output | LOIP divided by 16, rail-to-rail, for one sky130hd flip-flop clock pin |
+
+### Calibration logic (`whelo_cal`)
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk32 | input | 32.000 MHz reference |
+| rst_n | input | asynchronous reset, active low, released on clk32 |
+| start | input | a run begins on a rising edge |
+| pd | input | the macro's PD, synchronised inside |
+| div | input | DIV of the macro, the clock of the counter |
+| target[9:0] | input | DIV cycles wanted in a window of 128 clk32 cycles, 250 for 1.00 GHz |
+| code[6:0] | output | to CODE[6:0] of the macro, 64 after reset |
+| busy | output | high while a run is in progress |
+| done | output | the run finished and code holds its result |
+| range_error | output | with done, code 0 counted above target or code 127 below it |
+| aborted | output | the run was ended by PD or a stopped LO, or refused while PD was high, and code is the one it had before |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference current into IREF | | 20 | | uA |
+| Load on each LO output | | 50 | | fF |
+| CLK32 frequency | | 32.000 | | MHz |
+
+The three corners below are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (fast, 1.98 V, 70 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+The figures below come from `signoff run signoff/whelo.toml`, run by `.ci/run` on a clean clone of commit
+4aa9595. Typ is the tt corner, and min and max are taken over the three corners. The source column says what
+was simulated. "Extracted" is the whole macro with the core extracted from its layout (capacitance only) and
+the bias, DAC and divider as schematics with the top level's wire estimates. "Model" is the Verilog-A model
+with the parameters that its own block runs measured at that corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| LO frequency after the code search | code found by the bench's own search (117, 40 and 26) | 999.3 | 999.3 | 1000.5 | MHz | extracted |
+| Frequency at code 0 | | 626.1 | 722.3 | 773.5 | MHz | extracted |
+| Frequency at code 127 | | 1008.5 | 1314.2 | 1527.7 | MHz | extracted |
+| Largest step between adjacent codes | all 127 steps | 6.3 | 8.1 | 9.4 | MHz | extracted |
+| Wake-up time | PD release to within 1% of the settled frequency | 38.8 | 38.8 | 41.2 | ns | extracted |
+| I-to-Q lag | nominal devices, 1.00 GHz code | 89.86 | 89.87 | 89.87 | deg | extracted |
+| I/Q phase error | tt, 20 mismatch seeds, mean minus and plus 3 sigma | -2.42 | -0.17 | 2.09 | deg | extracted |
+| LOIP duty cycle | time above VDD/2, 1.00 GHz code | 57.6 | 57.6 | 58.5 | % | extracted |
+| DIV ratio | at the 1.00 GHz code and at code 127 | 16 | 16 | 16 | | extracted |
+| Active power | 1.00 GHz, bench reference branch included | 3.10 | 3.94 | 5.11 | mW | extracted |
+| Power-down current | ff_hot only | | | 0.025 | uA | extracted |
+| Supply pushing | tt only, code 40 | | 28.9 | | MHz per 100 mV | extracted |
+| Model against transistors | largest difference over the 128 codes | 0.16 | 0.21 | 0.34 | % | model and extracted |
+| Residual after calibration | TARGET 250 | 0.91 | 2.71 | 2.71 | MHz | model |
+
+The specification limits active power at tt only (4 mW). At ff_hot, 1.98 V and 70 C the macro draws 5.11 mW.
+Supply pushing misses its 20 MHz per 100 mV stretch goal, because the ring's frequency at a fixed current
+rises with VDD. The code should therefore be recalibrated after a large change of supply.
+
+The LO duty cycle is above 50% at every corner. LOIP and LOIN are both above VDD/2 for about 8% of a period
+around each crossing, which a passive mixer with complementary switches will see as overlap.
+
+### Calibration logic
+
+| Figure | Value |
+|---|---|
+| Cells on sky130hd, tap cells not counted | 688, 95 of them flip-flops |
+| Cell area | 6742.7 um2 |
+| Worst setup slack, slow and fast corners, 5% derate | 1.025 ns |
+| Worst hold slack, same corners | 0.195 ns |
+| Routing and DRC violations | 0 |
+| Self-checking testbench failures, unknown outputs after reset | 0, 0 |
+
+The flow constrains CLK32 at 31.25 ns and DIV at 8.0 ns, about 30% faster than DIV at code 127 at ff_hot.
+
+## Calibration
+
+A run is started by a rising edge on `start` while PD is low. The logic sets CODE[6] first, waits 5 CLK32
+cycles (156 ns) for the ring to settle, and counts rising DIV edges for exactly 128 CLK32 cycles (4.000 us).
+One count is 4 MHz of LO frequency. The bit is kept when the count is at most `target`, and the search goes
+on with the next bit. After seven windows the last code kept and the code above it have both been counted,
+and the one whose count lies nearer `target` is kept. When every bit was dropped, an eighth window counts
+code 0. Each window costs 137 CLK32 cycles, so a run lasts about 30 us (34 us with the eighth window).
+
+| Event | Time |
+|---|---|
+| start sampled, busy rises | first CLK32 edge with start high |
+| CODE[6] set | same edge |
+| window opens | 5 CLK32 cycles after each code change |
+| window closes | 128 CLK32 cycles later |
+| count read, next code set | 3 to 4 CLK32 cycles later |
+| done rises, busy falls | after the seventh (or eighth) window |
+
+`range_error` rises with `done` when code 0 counts above `target` or code 127 below it, and the code is then
+0 or 127. PD during a run ends it at once, restores the code that was there before the run and raises
+`aborted`. So does a stopped LO, which is seen as a window whose start or end is never acknowledged from the
+DIV side, or as a count under 64. The counter is cleared before every window, so a stopped LO can never
+re-read an old count. The integrator should recalibrate after a change of supply or temperature, because the
+code is not tracked between runs.
+
+The `cal` bench runs `whelo_cal` in Verilator through ngspice's `d_cosim` around the Verilog-A model at each
+corner, with CLK32 at 32.000 MHz through a sky130hd buffer and DIV into one sky130hd flip-flop's clock pin.
+
+| Corner | Final code | Model frequency (MHz) | Residual (MHz) |
+|---|---|---|---|
+| tt | 41 | 1002.71 | 2.71 |
+| ss_cold | 120 | 1000.91 | 0.91 |
+| ff_hot | 26 | 998.67 | 1.33 |
+
+Each residual is within half a code step plus one count (4 MHz), as the search intends. The final codes differ
+a little from those that the `lo` bench finds on transistors (40, 117 and 26). The model has no divider load,
+and at ss_cold one count of 4 MHz spans about four codes of 1.1 MHz each.
+
+## Wake-up
+
+At PD release the bias, the DAC's gate line, the core's tail and head lines and the ring all start together.
+The guard holds the ring in its forced state until the head line is up, and the ring then starts in its
+fundamental mode, first fast and then settling as its head line settles.
+
+![Wake-up at ss_cold](wake_ss_cold.png)
+
+The diagram is the `lo` bench's wake-up run at ss_cold on the extracted core, at code 117 from its own
+search (`make datasheet-plots` on commit cc94aaa, recorded in `runs/datasheet_plots.md`). PD falls at 20.4 ns.
+The ring's first edge comes about 10 ns later, and the first cycles run near 1170 MHz while the head line is
+still high. The frequency is within 1% of its settled 999.8 MHz 40.3 ns after the release. The model's
+wake-up is a first-order rise of the DAC current with the bias and DAC's own time constant, so it starts low
+and has no start-up delay, and it is meant for the calibration and not for wake-up figures.
+
+## Frequency against code
+
+![Frequency against code](frequency_code.png)
+
+The curves are the `dco` bench's transistor sweep at each corner with the model dashed over them (same
+plot run). 1.00 GHz lies inside the range at every corner. At ss_cold it is reached only near the top of the
+range (code 127 gives 1008.5 MHz), and the budget of 1.10 GHz at code 127 is not met there.
+
+## I/Q phase under mismatch
+
+![I/Q phase error](iq_histogram.png)
+
+The `iq` bench at tt and code 40 over 20 mismatch seeds (same plot run) gives a mean error of -0.17 degree
+and a sigma of 0.75 degree, so the mean plus and minus 3 sigma lies between -2.42 and 2.09 degrees against
+the specification's 5 degrees. The same run shows the untrimmed frequency at code 40 spread from 949 to
+1055 MHz (sigma 32 MHz), which the calibration absorbs.
+
+## Layout
+
+The core (ring, latches, tails and heads, start-up guard and LO buffers) is drawn in Magic and covers
+11307 um2. The bias, the DAC and the divider are schematics, and their figures here include the top level's
+wire estimates between the blocks.
+
+![Core layout](whelo_core_layout.png)
