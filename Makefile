@@ -4,7 +4,7 @@ CELLS := whelo_bias whelo_dac whelo_core whelo_div16 whelo_core_stage whelo_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists model lo check test-measure signoff clean design-benches crossings layout plot datasheet-plots
+.PHONY: all netlists model lo check test-measure signoff clean design-benches crossings layout plot datasheet-plots wiring
 .DELETE_ON_ERROR:
 
 all: netlists model
@@ -76,6 +76,16 @@ design-benches: netlists layout model
 	  for bench in $(DESIGN_BENCHES); do signoff sim signoff/whelo.toml $$bench || status=1; done; \
 	  for bench in $(BLOCK_BENCHES); do signoff sim bench/design.toml $$bench || status=1; done; \
 	  exit $$status; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}
+
+# the wiring bench at both ends of the kit's wiring spread, recorded under runs/: code 127 on a slow die with
+# the maximum wiring, and code 0 with its first step on a fast die with the minimum
+wiring: netlists layout model
+	@mkdir -p runs
+	@{ echo "# signoff sim of the wiring bench, written by make wiring at commit $$(git rev-parse --short HEAD)"; \
+	  status=0; \
+	  signoff sim signoff/whelo.toml wiring --corner ss_cold --at wiring=1 --at code=127 -j 1 --out build/wiring/max || status=1; \
+	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,1 -j 2 --out build/wiring/min || status=1; \
+	  exit $$status; } 2>&1 | tee runs/wiring.txt; exit $${PIPESTATUS[0]}
 
 # each block's shortest bench at the supply, temperature and passive crossings, recorded under runs/
 crossings: netlists layout model

@@ -5,15 +5,15 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set folder [bench::env SIGNOFF_DIR]
 set target 1.0e9
 
-# search runs: PD released at 5 ns, frequency read once settled
+# search runs: PD released at 5 ns, frequency read once settled, 50 ns after release
 set searchRelease 5e-9
-set searchFrom 80e-9
-set searchStop 110e-9
+set searchFrom 55e-9
+set searchStop 85e-9
 
-# final run: 60 ns of late window after the 150 ns allowed for wake-up
+# final run: 40 ns of late window after the 150 ns allowed for wake-up
 set release 20e-9
-set lateFrom 210e-9
-set stop 270e-9
+set lateFrom 170e-9
+set stop 210e-9
 
 proc run_macro {name code release stop} {
     global folder
@@ -115,10 +115,10 @@ bench::figure active_mw [expr {-$vdd * ($macro - $reference) * 1e3}]
 
 # the divider at the top code, where the LO is fastest
 progress "code 127 run for the divider"
-set wave [run_macro top 127 $searchRelease 150e-9]
+set wave [run_macro top 127 $searchRelease 110e-9]
 set time [measure::column $wave time]
-if {[measure::frequency $time [lo_difference $wave i] 60e-9 150e-9] > 0} {
-    bench::figure top_mhz [expr {[measure::frequency $time [lo_difference $wave i] 60e-9 150e-9] / 1e6}]
+if {[measure::frequency $time [lo_difference $wave i] 60e-9 110e-9] > 0} {
+    bench::figure top_mhz [expr {[measure::frequency $time [lo_difference $wave i] 60e-9 110e-9] / 1e6}]
     bench::figure div_ratio_top [measure::division_ratio $time [lo_difference $wave i] \
-        [measure::column $wave v(div)] 60e-9 150e-9 0.0 [expr {$vdd / 2.0}]]
+        [measure::column $wave v(div)] 60e-9 110e-9 0.0 [expr {$vdd / 2.0}]]
 }

@@ -62,8 +62,11 @@ again whenever a stage's outputs sit at one level for a few periods.
 | Load on each LO output | | 50 | | fF |
 | CLK32 frequency | | 32.000 | | MHz |
 
-The three corners below are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, 0 C, resistors and
-capacitors high) and ff_hot (fast, 1.98 V, 70 C, resistors and capacitors low).
+The three corners below are tt (typical, 1.8 V, 27 C), ss_cold (slow devices, 1.62 V, 0 C) and ff_hot
+(fast devices, 1.98 V, 70 C). A corner moves the transistors, the supply and the temperature, and picks the
+kit's high or low models for its resistors and capacitors, but the core's extracted wiring is the same netlist
+at every corner. Only the `wiring` bench scales the extracted capacitors, to the kit's maximum wiring at
+ss_cold and to its minimum at ff_hot.
 
 ## Electrical characteristics
 
