@@ -10,10 +10,11 @@ set searchRelease 5e-9
 set searchFrom 55e-9
 set searchStop 85e-9
 
-# final run: 40 ns of late window after the 150 ns allowed for wake-up
+# final run: 60 ns of late window, the 50 cycles that the wake-up measure needs, after the
+# 150 ns allowed for wake-up
 set release 20e-9
 set lateFrom 170e-9
-set stop 210e-9
+set stop 230e-9
 
 proc run_macro {name code release stop} {
     global folder

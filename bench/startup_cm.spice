@@ -26,7 +26,7 @@ xb pdin vdd vbench 0 loip loin loqp loqn div whelo_bench
 
 .control
 save v(vdd) v(loip) v(loin) v(loqp) v(loqn) v(xb.xmacro.xcore.hold) v(xb.xmacro.xcore.holdb) v(xb.xmacro.xcore.common1)
-tran 20p 200n 0 20p
+tran 20p 120n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata startup_cm.dat v(vdd) v(loip) v(loin) v(loqp) v(loqn) v(xb.xmacro.xcore.hold) v(xb.xmacro.xcore.holdb) v(xb.xmacro.xcore.common1)
