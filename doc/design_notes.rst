@@ -376,3 +376,38 @@ the ring moved by up to 0.26% at a code at ff_hot. ``bench::ngspice`` now sets i
 kept three more simulations going on the same 8 cores, ``lo`` at ff_hot had finished its search and its
 wake-up run after 26 minutes and was stopped by the bench's 30-minute limit during its code-127 run. ``lo`` at
 tt took 27.5 minutes in the same run, and ``dco`` 26 minutes in the plot job. Both benches now have 45 minutes.
+
+Margin rows
+-----------
+
+Every range row used to judge one nominal die with the extracted wiring as drawn. The rows below look at the
+spread around it.
+
+**Wiring spread.** A corner's ``cap`` setting picks the kit's capacitor models and leaves the extracted netlist
+alone, so the ``wiring`` bench scales every capacitor of the extracted core by one factor and runs the whole
+macro at a code. Magic lumps every layer of a net into one capacitor, so the factor cannot follow the metal.
+We take the largest ratio of maximum to nominal total capacitance (coupling plus ground) over the kit's OpenRCX
+tables of li1 to met5 at spacings up to 3 um, which is 1.212, and the smallest ratio of minimum to nominal,
+0.834 (``bench/lib/wiring.tcl`` reads both from the rule files on every run). The diagonal tables are left
+out, since they hold only small corner terms and their ratios reach 1.65. On the core of commit df80a58 the
+maximum wiring took code 127 at ss_cold from 1011.6 to 924.5 MHz (``range_end`` and ``wiring``, commit
+2ee24cb), so about 9% of the slow die's frequency rides on the wiring.
+
+**Guard filter under mismatch.** On nominal devices at ff_hot the running filter peaked at 0.013 VDD with the
+core fed 32.5 uA (code 0) and at 0.003 VDD with 96 uA (code 127) (``guard_quiet``, commit 2ee24cb). The
+slower edges at the bottom of the range keep LOIP and LOIN high together for longer, so the 20 samples of
+``guard_quiet_mismatch`` run at code 0's current. The bench runs the drawn core alone from a kit mirror, which
+wakes in about 15 ns and runs 80 ns in place of the whole macro's 110.
+
+**Range at the supply crossings.** ``range_high_ss_1v98`` and ``range_low_ff_1v62`` read the whole ``dco``
+sweep at another supply, two more 15-minute runs. They now read code 127 and code 0 from ``range_end``, a
+110 ns run each. Since the DAC's carries are positive in every sample, code 127 is the highest and code 0 the
+lowest frequency, and a bound on the end code is never looser than one on the highest or lowest code.
+
+**Shorter windows.** ``startup_cm`` read its late window from 140 to 200 ns, long after the guard had fired
+(at most 15 ns) and let go (at most 12 ns more). Read from 80 to 120 ns at ff_hot the four runs gave the same
+lag, fire, hold and skew figures, the swing within 0.05% and the filter peak within 0.4% (0.013246 against
+0.013251 VDD at code 0), in 36% less CPU time (``startup_cm``, commits 2ee24cb and 09b67de). The code search
+of ``lo`` now reads from 50 to 80 ns after release in place of 75 to 105 ns, which read code 64 at tt
+0.02% higher (1120.46 against 1120.22 MHz), and its final run reads its late window from 150 to 210 ns
+after release. A 40 ns late window failed at tt, because the wake-up measure needs 50 cycles in it.
