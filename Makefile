@@ -96,9 +96,8 @@ crossings: netlists layout model
 PLOTS := build/plots
 PLOT_SIM := signoff sim signoff/whelo.toml
 
-# Each dco run is given its corner's own supply with --at, because the two dco rows that name another
-# supply would otherwise add a run at that supply. signoff sim exits 1 on a missed row as on a failed run,
-# so every run's exit status and printout are kept, and doc/plots.py tells the two apart.
+# signoff sim exits 1 on a missed row as on a failed run, so every run's exit status and printout are
+# kept, and doc/plots.py tells the two apart.
 datasheet-plots: netlists layout model
 	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
 	@git rev-parse --short HEAD > $(PLOTS)/commit
@@ -106,9 +105,9 @@ datasheet-plots: netlists layout model
 	@simulate() { name=$$1; shift; command="$(PLOT_SIM) $$* --out $(PLOTS)/$$name"; \
 	  echo "$$command" | tee $(PLOTS)/$$name.command; start=$$(date +%s); \
 	  $$command > $(PLOTS)/$$name.out 2>&1; echo "$$? $$(( $$(date +%s) - start ))" > $(PLOTS)/$$name.status; }; \
-	  simulate dco_tt dco --corner tt --at vdd=1.8 -j 1 & \
-	  simulate dco_ss_cold dco --corner ss_cold --at vdd=1.62 -j 1 & \
-	  simulate dco_ff_hot dco --corner ff_hot --at vdd=1.98 -j 1 & \
+	  simulate dco_tt dco --corner tt -j 1 & \
+	  simulate dco_ss_cold dco --corner ss_cold -j 1 & \
+	  simulate dco_ff_hot dco --corner ff_hot -j 1 & \
 	  wait; \
 	  simulate lo_ss_cold lo --corner ss_cold -j 1 & \
 	  simulate iq_tt iq --corner tt --samples 20 -j 2 & \
