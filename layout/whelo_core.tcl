@@ -5,6 +5,7 @@ set padSize {li 0 m1 0.3 m2 0.3 m3 0.5 m4 0.5}
 set ringGap 0.6
 set wellGap 1.0
 set trackGap 3.0
+set trackEdge 0.6
 set channel 4.0
 
 # ring inverters as in the schematic (total w, l, nf), and the rows that the fingers take
@@ -49,6 +50,15 @@ set detector {
     filterdowna n 0.42 0.15 1 filter_sink not_both_high filter_stack
     filterdownb n 0.42 0.15 1 filter_stack either_high VSS
 }
+set tracks(detector) {
+    INP 0 nor_stack 0 either_high 0
+    INN 1 filter_sink 1
+    nand_stack 2 both_low 2 filter_source 2 COMMON 2
+    not_both_high 3
+    @VDD 4
+    @VSS 5
+    filter_stack 6
+}
 set hold {
     senseup p 2.16 0.3 1 sense HEAD VDD
     schmittupa ph 0.84 0.15 1 schmitt_p COMMON VDD
@@ -76,6 +86,20 @@ set hold {
     holdbdown n 1.4 0.15 1 HOLDB request_delayed VSS
 }
 
+set tracks(hold) {
+    HEAD 0 sense 0 request_n 0
+    COMMON 1 request 1
+    HOLD 2
+    HOLDB 3
+    ITAIL 4 schmitt_p 4 @VSS 4
+    sense_stack 5 PD 5
+    running 6 request_delayed 6
+    schmitt_n 7 @VDD 7
+    PDB 8
+    nand_stack 9
+    nand_stack2 10
+}
+
 # core bias
 set bias {
     diode n 3.6 0.25 1 ITAIL ITAIL VSS
@@ -86,6 +110,7 @@ set bias {
     pdbup ph 0.84 0.15 1 PDB PD VDD
     pdbdown n 0.42 0.15 1 PDB PD VSS
 }
+set tracks(bias) {HEAD 0 ITAIL 1 PD 2 PDB 3}
 
 # drawing helpers
 
@@ -306,12 +331,12 @@ proc model_of {type} {
     dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 ph sky130_fd_pr__pfet_01v8_hvt} $type
 }
 
-# Small logic in two rows, PMOS over NMOS, with a channel of m2 tracks between them, where
-# nets that do not overlap share a track. A device is {name type w l nf drain gate source}.
-# PMOS pins reach the channel on m3 and NMOS pins on m1, so the two never cross. Sources on
-# VDD and VSS go to the rails outside.
+# Small logic in two rows, PMOS over NMOS in the order listed, with a channel of m2 tracks
+# between them. A device is {name type w l nf drain gate source}, and tracks gives each net's
+# track, counted down from the PMOS row. PMOS pins reach the channel on m3 and NMOS pins on m1,
+# so the two never cross. Sources on VDD and VSS go to the rails outside.
 proc block {name devices {exits {}}} {
-    global device
+    global device tracks
     set rows {p {} n {}}
     foreach {id type w l nf drain gate source} $devices {
         set key ${name}_$id
@@ -352,7 +377,7 @@ proc block {name devices {exits {}}} {
         set width($row) $x
     }
 
-    # where each net's pins will sit, to share tracks between nets that do not overlap
+    # each net's track runs from its first pin to its last, or on to the block's side
     set reach {}
     foreach row {p n} {
         foreach entry [dict get $rows $row] {
@@ -367,29 +392,20 @@ proc block {name devices {exits {}}} {
         }
     }
     set blockWidth [expr {max($width(p), $width(n))}]
-    set intervals {}
+    set top [expr {$lowest - 0.6}]
+    set count 0
     dict for {net xs} $reach {
         set from [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set to [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         if {[dict exists $exits $net]} {
             if {[dict get $exits $net] eq "left"} { set from 0 } else { set to $blockWidth }
         }
-        lappend intervals [list $net $from $to]
-    }
-    set ends {}
-    foreach interval [lsort -real -index 1 $intervals] {
-        lassign $interval net from to
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] > $from - 0.4} { incr index }
-        if {$index == [llength $ends]} { lappend ends $to } else { lset ends $index $to }
-        dict set trackOf $net $index
+        set index [dict get $tracks($name) $net]
+        set count [expr {max($count, $index + 1)}]
         dict set extent $net [list $from $to]
-    }
-    set top [expr {$lowest - 0.6}]
-    dict for {net index} $trackOf {
         dict set track $net [expr {$top - 0.3 - $index * 0.6}]
     }
-    set nBottom [expr {$top - [llength $ends] * 0.6 - 0.6 - $highest}]
+    set nBottom [expr {$top - $count * 0.6 - 0.6 - $highest}]
 
     foreach row {p n} {
         foreach entry [dict get $rows $row] {
@@ -522,7 +538,7 @@ proc tallest {keys} {
 # Device cells, and the vertical plan that every column of a half keeps: tail on top, then
 # head and switch PMOS over the ring tracks, and the switch NMOS at the bottom edge
 proc devices {} {
-    global inverter buffer forcer device plan ringGap wellGap trackGap
+    global inverter buffer forcer device plan ringGap wellGap trackGap trackEdge
     foreach kind {main latch} {
         foreach {part size} $inverter($kind) {
             lassign $size w l nf rows
@@ -555,9 +571,9 @@ proc devices {} {
     set downs {main,down latch,down buffer,firstn forcer,big,n forcer,small,n}
     set ups {main,up latch,up buffer,first forcer,big,p forcer,small,p}
     dict set plan downTop [expr {0.7 + [tallest $downs]}]
-    dict set plan track,N [expr {[dict get $plan downTop] + 1.0}]
-    dict set plan track,P [expr {[dict get $plan downTop] + 2.0}]
     dict set plan upBottom [expr {[dict get $plan downTop] + $trackGap}]
+    dict set plan track,N [expr {[dict get $plan downTop] + $trackEdge}]
+    dict set plan track,P [expr {[dict get $plan upBottom] - $trackEdge}]
     dict set plan headBottom [expr {[dict get $plan upBottom] + [tallest $ups] + $ringGap}]
     dict set plan headTop [expr {[dict get $plan headBottom] + [tallest {main,head buffer,second}]}]
     dict set plan tailBottom [expr {[dict get $plan headTop] + $wellGap}]
@@ -651,13 +667,10 @@ proc column {kind out in} {
     vwire m1 $xg [at $kind,up gates $yUp 0] [at $kind,down gates $yDown end] 0.23
     stack $xg [dict get $plan track,$in] 1 3
 
-    # tail link: m3, over the ring tracks on m4, then m3 up to the tail's drains
-    set below [expr {[dict get $plan downTop] + 0.3}]
-    set above [expr {[dict get $plan upBottom] - 0.3}]
-    stack $xt $yDownTail 2 3
-    link $xt $yDownTail $below
-    stack $xt $below 3 4
-    vwire m4 $xt $below $above 0.3
+    # tail link: m4 from the switch's source across the ring tracks, then m3 up to the tail's drains
+    set above [expr {[dict get $plan upBottom] + 0.6}]
+    stack $xt $yDownTail 2 4
+    vwire m4 $xt $yDownTail $above 0.3
     stack $xt $above 3 4
 
     # tail: supply strap and gate bar run across, drains to the tail link
@@ -818,25 +831,26 @@ proc output_block {name size pTrack nTrack} {
     return [list [expr {2 * $bufferPitch + $forcerPitch}] [lmap gate $gates {expr {$x + $gate}}]]
 }
 
-# Half of the ring: a stage, its buffers and forcers, the next stage and its dummy buffers
-# and forcers, with the first stage's common-mode detector above. The other half is this
-# cell turned by 180 degrees, so stage 3 loads exactly as stage 1 and stage 4 as stage 2.
+# Half of the ring: a stage, its buffers and forcers, the next stage and its forcers, with
+# the first stage's common-mode detector above. The other half is this cell turned by 180
+# degrees, so stage 3 loads exactly as stage 1 and stage 4 as stage 2.
 proc half_ring {} {
-    global plan stageWidth lane detector bufferPitch
+    global plan stageWidth lane detector bufferPitch forcerPitch
     stage
     buffer_column P
     buffer_column N
     lassign [output_block outputs big N P] outputWidth gatesBig
-    lassign [output_block dummies small P N] - gatesSmall
+    set gatesSmall [forcer_column small P N]
     set info [block detector $detector {INP left INN left COMMON right}]
 
     load half -silent
     set second [expr {$stageWidth + $outputWidth}]
-    set width [expr {2 * $second}]
+    set width [expr {$second + $stageWidth + $forcerPitch}]
+    set forcerX [expr {$second + $stageWidth + $forcerPitch / 2.0}]
     put stage 0 0
     put outputs $stageWidth 0
     put stage $second 0
-    put dummies [expr {$second + $stageWidth}] 0
+    put forcer_small $forcerX 0
 
     # ring tracks across the output blocks, to the half's ends
     foreach track {P N} {
@@ -880,7 +894,7 @@ proc half_ring {} {
     save half
     dict create width $width second $second stage $stageWidth outputs $outputs top [expr {$detectorTop + 0.6}] \
         common [list [expr {$x0 + [lindex [dict get $info extents COMMON] 1]}] [expr {$y0 + [dict get $info tracks COMMON]}]] \
-        gates [list {*}[lmap x $gatesBig {expr {$stageWidth + $x}}] {*}[lmap x $gatesSmall {expr {$second + $stageWidth + $x}}]] \
+        gates [list {*}[lmap x $gatesBig {expr {$stageWidth + $x}}] {*}[lmap x $gatesSmall {expr {$forcerX + $x}}]] \
         detector [list [expr {$x0 + [dict get $info width]}] [expr {$y0 + [dict get $info vdd]}] [expr {$y0 + [dict get $info vss]}]]
 }
 
@@ -907,7 +921,7 @@ proc core {} {
     }
 
     # stage 2 to stage 3, straight, at the right end
-    foreach track {P N} offset {1.4 0.6} {
+    foreach track {P N} offset {2.0 0.6} {
         set x [expr {$width + $offset}]
         hwire m3 $width [expr {$x + 0.25}] $up($track) 0.3
         hwire m3 $width [expr {$x + 0.25}] $down($track) 0.3
@@ -917,7 +931,7 @@ proc core {} {
     }
 
     # stage 4 to stage 1, crossed over, at the left end
-    foreach x {-0.6 -1.4} from {P N} to {N P} {
+    foreach x {-0.6 -2.0} from {P N} to {N P} {
         hwire m3 [expr {$x - 0.25}] 0 $up($to) 0.3
         hwire m3 [expr {$x - 0.25}] 0 $down($from) 0.3
         stack $x $down($from) 3 4
@@ -926,17 +940,17 @@ proc core {} {
     }
 
     # columns and straps beside the halves
-    set column(HOLDB) [expr {$width + 2.2}]
-    set column(HOLD) [expr {$width + 3.2}]
+    set column(HOLDB) [expr {$width + 2.8}]
+    set column(HOLD) [expr {$width + 3.6}]
     set column(COMMON) [expr {$width + 4.4}]
     set column(HEAD) [expr {$width + 5.4}]
     set column(TAIL) [expr {$width + 6.2}]
     set strap(rightVSS) [expr {$width + 8.1}]
     set strap(rightVDD) [expr {$width + 10.2}]
     set jump(right) [list [expr {$width + 7.0}] [expr {$width + 9.2}]]
-    set strap(leftVSS) -3.0
-    set strap(leftVDD) -5.0
-    set jump(left) {-1.95 -4.05}
+    set strap(leftVSS) -3.8
+    set strap(leftVDD) -5.8
+    set jump(left) {-2.75 -4.85}
 
     # hold lines in the channel, each forcer's gate dropped or raised onto its own
     set line(HOLD) [expr {$flip / 2.0 + 1.2}]

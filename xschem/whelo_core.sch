@@ -165,6 +165,8 @@ T {minimum, no fight} 385 238 0 0 0.15 0.15 {}
 T {0.84 um, no fight} 745 238 0 0 0.15 0.15 {}
 T {minimum, no fight} 865 238 0 0 0.15 0.15 {}
 T {LO buffers on stages 1 and 3} -20 360 0 0 0.3 0.3 {}
+T {Stages 2 and 4 need no dummy buffer. Q lags I by 180 degrees times (td2 + td3) over the four
+delays, which is 90 degrees while stage 3 loads like stage 1 and stage 4 like stage 2.} -20 530 0 0 0.2 0.2 {}
 C {whelo_core_buffer.sym} 0 460 0 0 {name=xbufferip}
 C {lab_pin.sym} -40 460 0 0 {name=l99 lab=stage1_p}
 C {lab_pin.sym} 40 460 2 0 {name=l100 lab=LOIP}
@@ -185,26 +187,3 @@ C {lab_pin.sym} 440 460 0 0 {name=l111 lab=stage3_n}
 C {lab_pin.sym} 520 460 2 0 {name=l112 lab=LOQN}
 C {lab_pin.sym} 480 420 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 480 500 0 0 {name=l114 lab=VSS}
-T {dummy buffers on stages 2 and 4} 620 360 0 0 0.3 0.3 {}
-T {A full buffer with its output left open gives the first inverter
-the same load, and so the ring node the same Miller charge.} 620 390 0 0 0.2 0.2 {}
-C {whelo_core_buffer.sym} 640 460 0 0 {name=xdummy2p}
-C {lab_pin.sym} 600 460 0 0 {name=l115 lab=stage2_p}
-C {lab_pin.sym} 680 460 2 0 {name=l116 lab=dummy2_p}
-C {lab_pin.sym} 640 420 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 640 500 0 0 {name=l118 lab=VSS}
-C {whelo_core_buffer.sym} 800 460 0 0 {name=xdummy2n}
-C {lab_pin.sym} 760 460 0 0 {name=l119 lab=stage2_n}
-C {lab_pin.sym} 840 460 2 0 {name=l120 lab=dummy2_n}
-C {lab_pin.sym} 800 420 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 800 500 0 0 {name=l122 lab=VSS}
-C {whelo_core_buffer.sym} 960 460 0 0 {name=xdummy4p}
-C {lab_pin.sym} 920 460 0 0 {name=l123 lab=stage4_p}
-C {lab_pin.sym} 1000 460 2 0 {name=l124 lab=dummy4_p}
-C {lab_pin.sym} 960 420 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 960 500 0 0 {name=l126 lab=VSS}
-C {whelo_core_buffer.sym} 1120 460 0 0 {name=xdummy4n}
-C {lab_pin.sym} 1080 460 0 0 {name=l127 lab=stage4_n}
-C {lab_pin.sym} 1160 460 2 0 {name=l128 lab=dummy4_n}
-C {lab_pin.sym} 1120 420 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 1120 500 0 0 {name=l130 lab=VSS}
