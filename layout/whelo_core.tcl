@@ -9,12 +9,12 @@ set trackEdge 0.6
 set channel 4.0
 
 # ring inverters as in the schematic (total w, l, nf), and the rows that the fingers take
-set inverter(main) {head {86.4 0.3 8 1} up {6.5 0.15 2 1} down {2.5 0.15 1 1} tail {28.8 0.25 8 1}}
-set inverter(latch) {head {32.4 0.3 3 1} up {2.2 0.15 1 1} down {0.85 0.15 1 1} tail {10.8 0.25 3 1}}
+set inverter(main) {head {86.4 0.3 8 1} up {10 0.15 2 1} down {2.5 0.15 1 1} tail {28.8 0.35 8 1}}
+set inverter(latch) {head {32.4 0.3 3 1} up {2.2 0.15 1 1} down {0.85 0.15 1 1} tail {10.8 0.35 3 1}}
 
 # Column pitch and lanes, from the column's centre. The gate link is m1, the output link m2,
 # and the head and tail links m3.
-set lane(main,pitch) 6.5
+set lane(main,pitch) 7.0
 set lane(main,tail) -3.0
 set lane(main,head) -2.2
 set lane(main,out) 1.6
@@ -102,10 +102,10 @@ set tracks(hold) {
 
 # core bias
 set bias {
-    diode n 3.6 0.25 1 ITAIL ITAIL VSS
+    diode n 3.6 0.35 1 ITAIL ITAIL VSS
     tailoff n 1 0.15 1 ITAIL PD VSS
     headdiode p 10.8 0.3 1 HEAD HEAD VDD
-    headcopy n 3.6 0.25 1 HEAD ITAIL VSS
+    headcopy n 3.6 0.35 1 HEAD ITAIL VSS
     headoff p 1 0.15 1 HEAD PDB VDD
     pdbup ph 0.84 0.15 1 PDB PD VDD
     pdbdown n 0.42 0.15 1 PDB PD VSS
@@ -543,13 +543,11 @@ proc devices {} {
         foreach {part size} $inverter($kind) {
             lassign $size w l nf rows
             set perRow [expr {$nf / $rows}]
-            # The generator alternates gate contacts top and bottom below 0.26 um. At 0.25 um
-            # they still fit in one row (0.33 um pads at a 0.54 um pitch), so the tails keep one.
             switch $part {
                 head { set options {topc 1 botc 0} }
                 up   { set options {topc 0 botc 1} }
                 down { set options {topc 1 botc 0} }
-                tail { set options {topc 0 botc 1 min_allc 0.25} }
+                tail { set options {topc 0 botc 1} }
             }
             set type [expr {$part in {head up} ? "p" : "n"}]
             set device($kind,$part) [fet ${kind}_$part [model_of $type] [expr {$w / $nf}] $l $perRow m $rows {*}$options]
@@ -942,12 +940,13 @@ proc core {} {
     # columns and straps beside the halves
     set column(HOLDB) [expr {$width + 2.8}]
     set column(HOLD) [expr {$width + 3.6}]
-    set column(COMMON) [expr {$width + 4.4}]
-    set column(HEAD) [expr {$width + 5.4}]
-    set column(TAIL) [expr {$width + 6.2}]
-    set strap(rightVSS) [expr {$width + 8.1}]
-    set strap(rightVDD) [expr {$width + 10.2}]
-    set jump(right) [list [expr {$width + 7.0}] [expr {$width + 9.2}]]
+    # COMMON drops clear of the detector's own rail exits
+    set column(COMMON) [expr {max($width + 4.4, [lindex [dict get $half detector] 0] + 0.5)}]
+    set column(HEAD) [expr {$column(COMMON) + 1.0}]
+    set column(TAIL) [expr {$column(COMMON) + 1.8}]
+    set strap(rightVSS) [expr {$column(COMMON) + 3.7}]
+    set strap(rightVDD) [expr {$column(COMMON) + 5.8}]
+    set jump(right) [list [expr {$column(COMMON) + 2.6}] [expr {$column(COMMON) + 4.8}]]
     set strap(leftVSS) -3.8
     set strap(leftVDD) -5.8
     set jump(left) {-2.75 -4.85}

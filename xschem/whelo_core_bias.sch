@@ -12,7 +12,7 @@ C {opin.sym} -300 -80 0 0 {name=p4 lab=PDB}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 T {tail line} -20 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MDIODE W=3.6 L=0.25 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MDIODE W=3.6 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 320 -120 2 0 {name=l11 lab=HEAD}
 C {lab_pin.sym} 320 -150 2 0 {name=l12 lab=VDD}
 T {head diode, at the same current
 density, L and finger as the ring heads} 340 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MHEADCOPY W=3.6 L=0.25 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MHEADCOPY W=3.6 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=HEAD}
 C {lab_pin.sym} 20 -180 2 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -120 2 0 {name=l3 lab=main_p_head}
 C {lab_pin.sym} 20 -150 2 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MUPP W=6.5 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MUPP W=10 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} -20 60 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 20 30 2 0 {name=l10 lab=OUTP}
 C {lab_pin.sym} 20 90 2 0 {name=l11 lab=main_p_tail}
 C {lab_pin.sym} 20 60 2 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MTAILP W=28.8 L=0.25 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MTAILP W=28.8 L=0.35 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 280 -150 0 0 {name=l17 lab=HEAD}
 C {lab_pin.sym} 320 -180 2 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 320 -120 2 0 {name=l19 lab=main_n_head}
 C {lab_pin.sym} 320 -150 2 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MUPN W=6.5 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MUPN W=10 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 280 60 0 0 {name=l25 lab=INN}
 C {lab_pin.sym} 320 30 2 0 {name=l26 lab=OUTN}
 C {lab_pin.sym} 320 90 2 0 {name=l27 lab=main_n_tail}
 C {lab_pin.sym} 320 60 2 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MTAILN W=28.8 L=0.25 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MTAILN W=28.8 L=0.35 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 580 60 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 620 30 2 0 {name=l42 lab=OUTP}
 C {lab_pin.sym} 620 90 2 0 {name=l43 lab=latch_p_tail}
 C {lab_pin.sym} 620 60 2 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MLTAILP W=10.8 L=0.25 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MLTAILP W=10.8 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 880 60 0 0 {name=l57 lab=OUTP}
 C {lab_pin.sym} 920 30 2 0 {name=l58 lab=OUTN}
 C {lab_pin.sym} 920 90 2 0 {name=l59 lab=latch_n_tail}
 C {lab_pin.sym} 920 60 2 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MLTAILN W=10.8 L=0.25 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MLTAILN W=10.8 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
