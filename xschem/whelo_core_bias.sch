@@ -21,9 +21,9 @@ C {lab_pin.sym} 20 30 2 0 {name=l2 lab=ITAIL}
 C {lab_pin.sym} 20 90 2 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 60 2 0 {name=l4 lab=VSS}
 T {ITAIL diode, the tail line itself,
-one 3.6 um finger.
-0.78 to 0.95 V over 40 to 103.5 uA
-and corners} -20 120 0 0 0.2 0.2 {}
+one finger of the tails' own 3.6 x 0.35 um.
+0.35 um long for matching, 0.94 V at
+ss_cold and 96 uA, below the DAC's 0.95 V} -20 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MTAILOFF W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -53,7 +53,7 @@ C {lab_pin.sym} 280 60 0 0 {name=l13 lab=ITAIL}
 C {lab_pin.sym} 320 30 2 0 {name=l14 lab=HEAD}
 C {lab_pin.sym} 320 90 2 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 60 2 0 {name=l16 lab=VSS}
-T {1:1 copy of ITAIL, one 3.6 um finger} 340 100 0 0 0.2 0.2 {}
+T {1:1 copy of ITAIL, the diode's own finger} 340 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MHEADOFF W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

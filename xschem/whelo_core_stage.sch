@@ -85,14 +85,12 @@ T {main pair: tail and head at 8x the core
 diodes, so 560 uA at ITAIL = 70 uA. Fingers
 of 3.6 um (NMOS) and 10.8 um (PMOS), the
 diodes' own, so every mirror bins alike.
-The ratio carries the drawn core's wiring,
-about 15 fF on each ring node, to 1.0 GHz
-at code 127 and ss_cold.
 Head L = 0.3 because a 0.15 um PMOS mirror
 loses half its current to DIBL at ss_cold.
-Switches 2.5 / 6.5 um keep the starved
-current dominant up to 103.5 uA, the PMOS
-as two fingers on a shared drain.} -20 220 0 0 0.2 0.2 {}
+Tail L = 0.35 to match the ITAIL diode.
+PMOS switch 10 um in two fingers on a shared
+drain: at ss_cold its source sits a head Vdsat
+below 1.62 V, and it sets the top of the range.} -20 220 0 0 0.2 0.2 {}
 T {latch, OUTN to OUTP} 580 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MLHEADP W=32.4 L=0.3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
