@@ -216,6 +216,102 @@ same case restarts, fires after 13.4 ns and runs at 1019.9 MHz, and 2.6 um also 
 costs 4.3 MHz at ss_cold and 96 uA (``core_ring``, 1019.0 against 1014.7 MHz on the extracted core), which
 is why the forcer was not made wider still.
 
+**Leaner ring fast at code 0.** Without the dummy buffers and with the tracks apart (see Layout), ``core_ring``
+on the extracted core rose at every corner (commit 45057ff against df80a58):
+
+=====================  ===========  ==========
+Point                  df80a58      45057ff
+=====================  ===========  ==========
+ss_cold, 96 uA         1014.7 MHz   1121.0 MHz
+tt, 52 uA              991.5 MHz    1113.4 MHz
+ff_hot, 32.5 uA        762.1 MHz    873.0 MHz
+idd_ma at tt, 52 uA    1.884 mA     1.743 mA
+=====================  ===========  ==========
+
+The top of the range now clears 1.10 GHz, but code 0 at ff_hot passed its 0.80 GHz budget. At ff_hot and
+32.5 uA the ring is starved, so its frequency follows the tail current over the switched charge. At ss_cold
+and 96 uA the PMOS switch limits the rise instead, because its source sits a head Vdsat below 1.62 V and its
+threshold is near 1 V there. So a change helps the range only if it raises the second case more than the
+first. Trials on scratch copies of commit 45057ff, each on its extracted core (``core_ring``):
+
+==============================================================  ==============  ===============
+Change from commit 45057ff                                      ss_cold, 96 uA  ff_hot, 32.5 uA
+==============================================================  ==============  ===============
+Latch 2/8 of the main pair (2 fingers, 1.5 um PMOS switch)      1162.7 MHz      1001.4 MHz
+Mirror ratio 7                                                  1071.2 MHz
+Latch 2/8, mirror ratio 7                                       1112.4 MHz
+Latch 2/8, ratio 7, tails 0.35 um, heads 0.45 um                1116.1 MHz      943.4 MHz
+PMOS switch 8.5 um                                              1143.5 MHz      828.1 MHz
+PMOS switch 8.5 um, ratio 7, tails 0.35 um, heads 0.45 um       1093.6 MHz
+PMOS switch 10 um, tails and NMOS references 0.35 um            1137.5 MHz      797.1 MHz
+==============================================================  ==============  ===============
+
+A weaker latch speeds the starved ring more than the switch-limited one, and a lower mirror ratio slows
+both, so neither widens the range. The wider PMOS switch does, because its extra charge slows the starved
+case. The last row is the design now, with its tails drawn in 7 um columns to fit their longer fingers
+(commit 1a74df5), which gives 1135.9 and 795.1 MHz.
+
+**Buffer input and forcers left as they were.** Stages 1 and 3 carry 3.5 fF more device load than stages 2
+and 4, which is the LO buffer's input (2.5 um of gate) and the larger forcers' drains. The forcers were set by
+the restart on a slow, hot die (see above), and halving the buffer's first inverter would save about 1.5 fF,
+a few percent of the node, at the cost of slower edges into its 7 um output stage. Neither was tried.
+
+**Reference devices.** The ITAIL diode and the head copy set all sixteen tails and heads, and a single
+3.6 x 0.25 um finger at 52 uA runs at a gm/Id of 11.0 per volt (tt). The diode, the head copy and every tail
+are now 3.6 x 0.35 um fingers, so every mirror ratio stays exact, with 9.3 per volt and 1.26 um2 each. For
+the same threshold spread per square root of area, that is 28% less current error (an estimate from the
+operating points, not a mismatch run). The longer tails cost no range (the trial with 0.35 um tails and
+0.45 um heads gave 1116.1 MHz against 1112.4 MHz without), and the tail line rose from 0.921 to 0.938 V at
+ss_cold and 96 uA. At 0.5 um (gm/Id 7.8, half the error) the tail line would pass the DAC's 0.95 V there,
+and eight such fingers do not fit a 7 um column. The head diode stays one 10.8 x 0.3 um finger, whose
+3.24 um2 and gm/Id of 9.0 per volt already make it the better matched of the two references. Heads 0.45 um
+long fit only seven fingers to a column, which would change the mirror ratio. A mismatch run of the new
+references has not been made.
+
+**Figures of the leaner ring.** Before is commit df80a58, after is commit 1a74df5, every figure on the
+extracted core. The ring figures are ``core_ring`` at the corner's own supply, the lag is ``core_lag`` of
+``signoff run signoff/whelo_core.toml``, and the area is that run's figure.
+
+=============================  ======================  ======================
+Figure                         Before                  After
+=============================  ======================  ======================
+f at ss_cold, 96 uA            1014.7 MHz              1135.9 MHz
+f at ss_cold, 103.5 uA         1030.1 MHz              1155.9 MHz
+f at ff_hot, 32.5 uA           762.1 MHz               795.1 MHz
+f at tt, 52 uA                 991.5 MHz               1070.9 MHz
+idd_ma at tt, 52 uA            1.884 mA                1.790 mA
+core_lag, tt, ss_cold, ff_hot  89.86 to 89.87 deg      89.89, 89.89, 89.88 deg
+Area                           11307 um2               11524 um2
+=============================  ======================  ======================
+
+The lag and the area before come from the ``.ci/run`` of commit 3a27248, whose core is the same.
+
+**Supply current still over budget, and 52 uA no longer gives 1.00 GHz.** ``ring_current`` reads 1.790 mA at
+tt and 52 uA against its 1.4 mA, and ``ring_centre`` (970 to 1030 MHz at the same point), met before at
+991.5 MHz, now reads 1070.9 MHz. In a starved ring the supply current follows the head and tail currents
+that the mirror ratio takes from ITAIL, not the switched charge, so a lighter ring runs faster at 52 uA
+rather than drawing less there. The 1.00 GHz code moves down to about 48.5 uA at tt (an estimate with the
+frequency in proportion to ITAIL), where the core draws less, but meeting 1.4 mA at 52 uA would take a
+mirror ratio near 6, and ratio 7 already took the top of the range below 1.10 GHz at ss_cold (1071.2 and
+1093.6 MHz above). Both rows stay missed. The centre current is a figure of the DAC's plan, which the
+calibration covers, so the ring was not slowed to keep it.
+
+The guard still restarts the leaner ring. ``core_start`` on the extracted core of commit 1a74df5 gives, for
+its four cases (a 100 ps and a 10 us supply ramp, ITAIL after the supply, and a common-mode ring with supply
+and bias up), Q behind I in degrees and the differential LO swing over the supply:
+
+=======  ======  ======  ======  ======  ==============
+Corner   Case 1  Case 2  Case 3  Case 4  Swing
+=======  ======  ======  ======  ======  ==============
+tt       89.89   90.00   89.90   89.90   1.019 to 1.021
+ss_cold  89.90   89.40   89.90   89.90   1.023 to 1.025
+ff_hot   89.89   FFC2    FFC3    FFC4    FFSW
+=======  ======  ======  ======  ======  ==============
+
+The tt run reached its time limit after case 2 (see Benches), so cases 3 and 4 at tt come from a scratch copy
+of the deck that runs only those two. At ff_hot the first run was stopped after case 1 for the same reason,
+and cases 2 to 4 come from a scratch copy that runs only them.
+
 Benches
 -------
 
@@ -232,41 +328,51 @@ and the fault is aimed at ``stage_rise``. With the present stage at 32.5 uA the 
 VDD over the three corners against 0.93 to 0.95 for the design (``stage_dc``, commit ba7ff34), so the stall
 is milder but still fails the row's 0.75 at every corner.
 
+**core_start timed out at tt.** With the machine shared by other simulations, ``core_start`` at tt on commit
+1a74df5 had finished its first two cases (the 100 ps and the 10 us ramp) when it reached its 30 minutes, and
+the same bench at ss_cold finished its four cases in 28 minutes. It now has 45 minutes.
+
 Layout
 ------
 
 The core is drawn by ``layout/whelo_core.tcl``, which Magic runs with the kit's device generators (``make
 layout``). Every transistor is its own generator cell with its tap ring, so every device has a substrate or
 n-well tap beside it, and a p+ ring runs round the ring oscillator. One cell holds half the ring: stage 1, its
-output block (the I buffers, the large forcers and the common-mode detector), stage 2 and the dummies on
-stage 2. The same cell is placed again turned by 180 degrees under the first, with a 4 um channel between
-them, so stage 3 sits under stage 2 and stage 4 under stage 1. Stage 3 is loaded exactly like stage 1 and
-stage 4 like stage 2, and the I and Q buffers are mirror images.
+output block (the I buffers, the large forcers and the common-mode detector), stage 2 and its small forcers.
+The same cell is placed again turned by 180 degrees under the first, with a 4 um channel between them, so
+stage 3 sits under stage 2 and stage 4 under stage 1. Stage 3 is loaded exactly like stage 1 and stage 4 like
+stage 2, and the I and Q buffers are mirror images. Q lags I by 180 degrees times (td2 + td3) over the sum
+of the four stage delays, which is 90 degrees whenever td1 = td3 and td2 = td4, so stages 2 and 4 need no
+dummy buffers.
 
 Each inverter is a column: tail on top, head, PMOS switch, then the ring tracks, and the NMOS switch at the
-cell's edge. The P and N tracks run on m3 through a 3 um gap between the switch rows, so every gate and output
-link drops onto them over the same short distance. The tail and head lines run across all columns on m4 at
-the tails' and heads' gate bars. Stage 2 reaches stage 3 by a straight hop at the right end and stage 4
-reaches stage 1 by the crossed hop at the left end, both on m4 and both as long as the other links. HOLD and
-HOLDB run on m3 through the channel, 2.4 um apart, where every forcer's gate lane ends. The hold logic and the
-core bias sit at the right, below the channel, beside the supply straps.
+cell's edge. The P and N tracks run on m3 along the edges of a 3 um gap between the switch rows, 1.8 um
+apart, so every gate and output link drops onto them over the same short distance, and each tail link
+crosses the gap on m4. The tail and head lines run across all columns on m4 at the tails' and heads' gate
+bars. Stage 2 reaches stage 3 by a straight hop at the right end and stage 4 reaches stage 1 by the crossed
+hop at the left end, both on m4, with their two wires 1.4 um apart. HOLD and HOLDB run on m3 through the
+channel, 2.4 um apart, where every forcer's gate lane ends. The hold logic and the core bias sit at the
+right, below the channel, beside the supply straps. The guard logic (detector, hold logic and core bias) is
+drawn by ``block`` as two rows of devices in the order listed, PMOS over NMOS, with a channel of m2 tracks
+between them, and the script gives each net its track.
 
 .. image:: whelo_core_layout.png
    :width: 90%
 
 The extracted core is judged by its own configuration (``signoff/whelo_core.toml``, DRC with both decks and
 LVS), and every locked transistor row of ``signoff/whelo.toml`` runs on it with capacitance only. Magic
-extracts these loads (``signoff extract signoff/whelo_core.toml whelo_core`` on commit 3a27248):
+extracts these loads (``signoff extract signoff/whelo_core.toml whelo_core`` on commit 1a74df5, every
+capacitor of the net, the coupling to the complementary node included):
 
 ================================  ===============
 Net                               Capacitance
 ================================  ===============
-stage1_p, stage1_n                15.3, 15.6 fF
-stage3_p, stage3_n                15.3, 15.6 fF
-stage2_p, stage2_n                17.3, 16.9 fF
-stage4_p, stage4_n                18.0, 16.6 fF
+stage1_p, stage1_n                15.7, 16.0 fF
+stage3_p, stage3_n                15.6, 16.0 fF
+stage2_p, stage2_n                15.3, 14.6 fF
+stage4_p, stage4_n                15.7, 14.4 fF
 LOIP, LOIN (and LOQP, LOQN)       12.4, 13.2 fF
-HOLD, HOLDB                       25.5, 29.8 fF
+HOLD, HOLDB                       25.1, 29.6 fF
 ================================  ===============
 
 **Wiring halves the ring's frequency.** The first drawn core put the four stages in a row of columns with
@@ -284,6 +390,8 @@ Layout                                                 Code 127 or top current a
 Stages in a row of columns, mirror ratio 3.58          717 MHz (``dco``)
 Switch rows on the ring tracks, mirror ratio 6         939 MHz (``core_ring``, top current)
 Tails on top, 10.8 um head fingers, mirror ratio 8     1039 MHz (``core_ring``, 104.5 uA)
+No dummy buffers, tracks and hops apart                1121.0 MHz (``core_ring``, 96 uA)
+As above, 10 um PMOS switches, 0.35 um tails           1135.9 MHz (``core_ring``, 96 uA)
 =====================================================  ============================================
 
 The third layout gives 1028 MHz at code 127 in ``dco`` at ss_cold (``.ci/run`` of commit eab27fd), and
@@ -291,7 +399,9 @@ The third layout gives 1028 MHz at code 127 in ``dco`` at ss_cold (``.ci/run`` o
 not help there. The same ``core_ring`` bench gave 994 MHz at 130 uA and 1035 MHz at 160 uA, so at 1.62 V and
 0 C on a slow die the ring's frequency stops rising at about 1.04 GHz, while the schematic with estimated
 loads had reached 1100.8 MHz. Only smaller ring devices or a shorter
-floorplan could move it. The row stays unmet and listed, with ``range_high`` (at least 1.00 GHz) met.
+floorplan could move it. The fourth and fifth layouts do that (see the capacitance budget below and the
+Core section), and reach the budget in ``core_ring`` at 96 uA (commits 45057ff and 1a74df5). The macro's
+``dco`` at code 127, which ``top_code_budget`` reads, has not been run on them.
 
 **Heads on one row shorted VDD to the head line.** With the 86.4 um heads drawn as one row of 10.8 um
 fingers, the head gate bar fell on the VDD strap of the generator cell, and LVS reported VDD and the head
@@ -308,9 +418,9 @@ carried 0.7 fF more than stage 4, and ``core_lag`` read 90.35 degrees at tt. The
 now.
 
 **The planted layout fault.** ``crossover_outside`` draws the crossed hop outside the left supply straps, a
-detour that DRC and LVS accept. Its extra wire on stage 4 and stage 1 moves ``core_lag`` to 87.21 to 87.37
-degrees over the corners, against 89.86 to 89.87 for the design (``.ci/run`` of commit 3a27248), and the row
-fails.
+detour that DRC and LVS accept. Its extra wire on stage 4 and stage 1 moves ``core_lag`` to 87.39 to 87.54
+degrees over the corners, against 89.88 to 89.89 for the design (``signoff run signoff/whelo_core.toml`` of
+commit 1a74df5), and the row fails.
 
 **Operating point hung on held hold lines.** With HOLD and HOLDB set by ``.ic`` in ``startup_cm``, one sample
 of a mismatch trial at ff_hot stayed in ngspice's transient operating point for ever. The bench now sets only
@@ -322,6 +432,74 @@ moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and rea
 reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the lag read
 over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to 100 ps,
 since the ring runs for only 90 ns before the long PD spell.
+
+**Capacitance budget of the ring nodes.** Each ring node carries three loads: the transistors on it, the wire
+to every other net, and the coupling to the complementary node of its own stage. The two nodes of a stage
+swing in anti-phase, so that coupling counts about twice, and the effective load is the device part plus the
+wire plus twice the coupling. The wire and the coupling are the capacitors of the extracted netlist that the
+benches simulate (the ``cells.spice`` of a ``signoff sim`` run on the extracted core, or ``signoff extract
+signoff/whelo_core.toml whelo_core``). The device part comes from the same netlist's transistors: every
+transistor with a terminal on the node was copied into a scratch deck, with the node driven by a 1 GHz AC
+source and the other terminals held at a supply, their running bias or VDD/2, and the capacitance was read
+from the source's imaginary current and averaged over nine DC levels from 0 to VDD at tt. It holds gate,
+overlap and junction capacitance, but not the Miller doubling of the gate-drain overlaps. The scratch deck
+is not kept. Before (extracted netlist of ``core_ring`` at tt, commit df80a58):
+
+==================  =======  =====  ========  =========
+Ring node           Devices  Wire   Coupling  Effective
+==================  =======  =====  ========  =========
+stage1_p, stage3_p  21.9 fF  12.3   2.94      40.1 fF
+stage1_n, stage3_n  22.4 fF  12.6   2.94      41.0 fF
+stage2_p            20.9 fF  13.1   4.21      42.4 fF
+stage2_n            20.8 fF  12.7   4.21      41.9 fF
+stage4_p            20.9 fF  13.7   4.27      43.1 fF
+stage4_n            20.8 fF  12.4   4.27      41.7 fF
+==================  =======  =====  ========  =========
+
+The devices are half the load, and the wire a third. Stages 2 and 4 carried the dummy buffers' 2.5 um of
+gate, and their coupling was the highest, because their hop wires ran 0.8 um apart over 16 um.
+
+**Dummy buffers removed.** The dummy buffers of stages 2 and 4 only kept the stage delays equal, which the
+half ring turned by 180 degrees already does. Without them stages 2 and 4 lost 2.4 fF of devices and 1.5 fF
+of wire a node, and ``core_lag`` stays at 89.88 to 89.89 degrees over the corners (commit 1a74df5).
+
+**Tracks apart.** The P and N tracks ran 1 um apart in the middle of the gap. They now run along its edges,
+1.8 um apart, and each tail link crosses the gap on m4, so no m3 stands beside the tracks. The straight and
+the crossed hop pairs went from 0.8 to 1.4 um apart. With the dummies gone too, the coupling fell from 2.94
+to 2.36 fF on stage 1 and from 4.2 to 2.6 fF on stages 2 and 4 (commit 45057ff). The rest of it is in the latch columns, where the gate link of one
+node runs beside the output link of the other, and in the devices' own straps. A VSS shield on m3 between
+the tracks was tried and left out: it cut stage 1's coupling from 2.36 to 1.40 fF but added 2.0 fF of wire,
+and the effective load rose from 38.9 to 39.0 fF.
+
+**A hop beside the supply strap.** With the crossed hop's outer wire 0.35 um from the left VSS strap, stage 4
+carried 0.9 fF more than stage 2, and ``core_ring`` read 89.67 degrees at ss_cold and 96 uA (a working copy
+before commit 45057ff). The left straps moved out by 0.8 um, the two stages now differ by 0.1 fF, and the
+same run reads 89.90 degrees.
+
+**COMMON on the detector's rail exits.** With the half ring 6.4 um shorter, the COMMON line from the detector
+fell 0.12 um from the detector's own VDD exit, and DRC reported m3 spacing (``signoff run``, commit 45057ff).
+The COMMON column is now placed from the detector's right edge.
+
+**Guard logic on written-out tracks.** The detector, the hold logic and the core bias were placed and wired
+by a channel router that shared tracks between nets. The script now lists each net's track with the devices,
+and the extracted netlist of the first version was the same as the router's.
+
+The capacitance budget after these changes and those of the Core section (commit 1a74df5):
+
+==================  =======  =====  ========  =========
+Ring node           Devices  Wire   Coupling  Effective
+==================  =======  =====  ========  =========
+stage1_p, stage3_p  26.4 fF  13.3   2.38      44.4 fF
+stage1_n, stage3_n  26.9 fF  13.6   2.38      45.3 fF
+stage2_p            22.9 fF  12.7   2.63      40.9 fF
+stage2_n            22.8 fF  12.0   2.63      40.1 fF
+stage4_p            22.9 fF  13.1   2.70      41.4 fF
+stage4_n            22.8 fF  11.7   2.70      39.9 fF
+==================  =======  =====  ========  =========
+
+The 10 um PMOS switches add 4.5 fF of devices and 1 fF of wire to every node, so stages 1 and 3 now carry
+more than before, and stages 2 and 4 less. Before the switches grew (commit 45057ff) the effective loads
+were 38.9 and 39.8 fF on stages 1 and 3 and 34.5 to 35.9 fF on stages 2 and 4.
 
 Calibration logic and model
 ---------------------------
