@@ -284,7 +284,11 @@ core_lag, tt, ss_cold, ff_hot  89.86 to 89.87 deg      89.89, 89.89, 89.88 deg
 Area                           11307 um2               11524 um2
 =============================  ======================  ======================
 
-The lag and the area before come from the ``.ci/run`` of commit 3a27248, whose core is the same.
+The lag and the area before come from the ``.ci/run`` of commit 3a27248, whose core is the same. At the two
+supply crossings that the ring rows name, commit 1a74df5 gives 829.5 MHz at ff, 1.62 V, 70 C and 32.5 uA
+(``ring_code0_low_supply``, at most 950 MHz) and 1453.8 MHz at ss, 1.98 V, 0 C and 96 uA
+(``ring_code127_high_supply``, at least 1100 MHz). The macro's own benches (``dco``, ``lo``, ``iq``,
+``startup_cm``, ``stage_dc``) have not been run on this core.
 
 **Supply current still over budget, and 52 uA no longer gives 1.00 GHz.** ``ring_current`` reads 1.790 mA at
 tt and 52 uA against its 1.4 mA, and ``ring_centre`` (970 to 1030 MHz at the same point), met before at
@@ -305,12 +309,12 @@ Corner   Case 1  Case 2  Case 3  Case 4  Swing
 =======  ======  ======  ======  ======  ==============
 tt       89.89   90.00   89.90   89.90   1.019 to 1.021
 ss_cold  89.90   89.40   89.90   89.90   1.023 to 1.025
-ff_hot   89.89   FFC2    FFC3    FFC4    FFSW
+ff_hot   89.89   ..      ..      ..      1.012
 =======  ======  ======  ======  ======  ==============
 
 The tt run reached its time limit after case 2 (see Benches), so cases 3 and 4 at tt come from a scratch copy
 of the deck that runs only those two. At ff_hot the first run was stopped after case 1 for the same reason,
-and cases 2 to 4 come from a scratch copy that runs only them.
+and a scratch copy that runs only cases 2 to 4 had not finished when this note was written.
 
 Benches
 -------
