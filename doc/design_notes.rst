@@ -309,12 +309,12 @@ Corner   Case 1  Case 2  Case 3  Case 4  Swing
 =======  ======  ======  ======  ======  ==============
 tt       89.89   90.00   89.90   89.90   1.019 to 1.021
 ss_cold  89.90   89.40   89.90   89.90   1.023 to 1.025
-ff_hot   89.89   ..      ..      ..      1.012
+ff_hot   89.89   89.62   89.89   89.89   1.012
 =======  ======  ======  ======  ======  ==============
 
 The tt run reached its time limit after case 2 (see Benches), so cases 3 and 4 at tt come from a scratch copy
 of the deck that runs only those two. At ff_hot the first run was stopped after case 1 for the same reason,
-and a scratch copy that runs only cases 2 to 4 had not finished when this note was written.
+and cases 2 to 4 come from a scratch copy of the deck that runs only them.
 
 Benches
 -------
