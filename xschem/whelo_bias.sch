@@ -9,28 +9,8 @@ C {ipin.sym} -1400 -660 0 0 {name=p2 lab=PD}
 C {opin.sym} -1400 -620 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -1400 -580 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -1400 -540 0 0 {name=p5 lab=VSS}
-T {PD logic and reference input} -1000 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -650 0 0 {name=Minv_p W=1 L=0.25 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -680 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1020 -650 0 0 {name=l2 sig_type=std_logic lab=PD}
-C {lab_pin.sym} -980 -620 0 1 {name=l3 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} -980 -650 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {L 0.25 because a 0.15 PMOS leaks 30 nA/um at ff_hot} -910 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -500 0 0 {name=Minv_n W=0.5 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -530 0 1 {name=l5 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} -1020 -500 0 0 {name=l6 sig_type=std_logic lab=PD}
-C {lab_pin.sym} -980 -470 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -980 -500 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {small, drives one switch gate} -910 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -300 0 0 {name=Mpass_p W=10 L=0.25 nf=1 mult=1
+T {Reference input} -1000 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -300 0 0 {name=Mpass_p W=40 L=0.25 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -39,18 +19,8 @@ C {lab_pin.sym} -980 -330 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -1020 -300 0 0 {name=l10 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -980 -270 0 1 {name=l11 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {dumps the 1 pF pin while it is near VDD, where Mpass_n is a weak follower} -910 -325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -150 0 0 {name=Mpass_n W=20 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -180 0 1 {name=l13 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -1020 -150 0 0 {name=l14 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} -980 -120 0 1 {name=l15 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -980 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {wide so it stays in triode at ss_cold despite body effect} -910 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 50 0 0 {name=Mdiode_n W=30 L=0.5 nf=8 mult=1
+T {common gate: holds the pin one VSG up, so its 1 pF stays off nbias; open in PD} -910 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 50 0 0 {name=Mdiode_n W=12 L=3.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -59,7 +29,7 @@ C {lab_pin.sym} -980 20 0 1 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -1020 50 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 80 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -980 50 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {20 uA in 3.75 um fingers of 2.5 uA, the finger of every copy} -910 25 0 0 0.2 0.2 {}
+T {20 uA in 1.5 x 3.5 um fingers of 2.5 uA, strong inversion for matching} -910 25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=Mclamp_n W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -91,17 +61,17 @@ C {lab_pin.sym} -120 -500 0 0 {name=l30 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -80 -470 0 1 {name=l31 sig_type=std_logic lab=ref_out}
 C {lab_pin.sym} -80 -500 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {copy of a bit switch, open in PD} -10 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=Mcascode_ref W=15 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -350 0 0 {name=Mcascode_ref W=15 L=0.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l33 sig_type=std_logic lab=ref_out}
 C {lab_pin.sym} -120 -350 0 0 {name=l34 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} -80 -320 0 1 {name=l35 sig_type=std_logic lab=ref_cascode}
 C {lab_pin.sym} -80 -350 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {density of Mstack_top, so the sink's drain sits at nbias} -10 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=Msink_ref W=15 L=0.5 nf=4 mult=1
+T {density of Mstack_top, so the sink's drain sits at nbias; low Vt for Maux headroom} -10 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=Msink_ref W=6 L=3.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -156,17 +126,17 @@ C {lab_pin.sym} 780 -500 0 0 {name=l56 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 -470 0 1 {name=l57 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 820 -500 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {opens the stack in PD} 890 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=Mstack_top W=3.75 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -350 0 0 {name=Mstack_top W=3.75 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -380 0 1 {name=l59 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 780 -350 0 0 {name=l60 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 820 -320 0 1 {name=l61 sig_type=std_logic lab=stack_mid}
 C {lab_pin.sym} 820 -350 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {one finger, density of Mcascode_ref} 890 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mstack_bottom W=3.75 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mstack_bottom W=1.5 L=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -187,7 +157,7 @@ C {lab_pin.sym} 1680 -650 0 0 {name=l68 sig_type=std_logic lab=ref_out}
 C {lab_pin.sym} 1720 -620 0 1 {name=l69 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1720 -650 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {replica follower, density of Mfollow} 1790 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=Msink_follow_ref W=30 L=0.5 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=Msink_follow_ref W=5 L=1.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -196,7 +166,7 @@ C {lab_pin.sym} 1720 -530 0 1 {name=l71 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1680 -500 0 0 {name=l72 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1720 -470 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -500 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {8 fingers, 20 uA} 1790 -525 0 0 0.2 0.2 {}
+T {2 short fingers, about 18 uA; only the ratio to Msink_follow matters} 1790 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=Mfollow W=40 L=0.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,7 +177,7 @@ C {lab_pin.sym} 1680 -300 0 0 {name=l76 sig_type=std_logic lab=ref_out}
 C {lab_pin.sym} 1720 -270 0 1 {name=l77 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 -300 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {drives the 11 pF DAC gate line, 5 x Mfollow_ref} 1790 -325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=Msink_follow W=150.0 L=0.5 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=Msink_follow W=25 L=1.4 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -216,7 +186,7 @@ C {lab_pin.sym} 1720 -180 0 1 {name=l79 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1680 -150 0 0 {name=l80 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1720 -120 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -150 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {40 fingers, 100 uA} 1790 -175 0 0 0.2 0.2 {}
+T {10 fingers, about 90 uA} 1790 -175 0 0 0.2 0.2 {}
 T {PD clamps} 2600 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -650 0 0 {name=Mclamp_out W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
