@@ -55,7 +55,7 @@ off, VBP followed the loop node within 0.5 mV. Every bit now has a dump switch t
 **Stalled start on a fast supply ramp.** The cascode bias first came from ``Maux`` alone, whose gate is VBP. On
 a 100 ps supply ramp with PD low and every node at 0 V, the DAC's gate capacitance carried VBP up to 1.73 V with
 VDD, so ``Maux`` was off, the cascode and the 10 uA sink stayed off, and VBP stayed near 0.87 V with the units
-almost off. The ring had not started after 250 ns (``startup_ramps``, fast ramp, tt and ss_cold). A 1.5 x 20 um
+almost off. The ring had not started after 250 ns (fast ramp of the former ``startup_ramps``, now ``startup_ramp_fast``, tt and ss_cold). A 1.5 x 20 um
 ``Mstart`` with its gate at nbias left only 1.4 nA in the stack at ss_cold, and the fast ramp still stalled
 there. With its gate at VSS it feeds the stack 0.45 to 2.0 uA over the corners, whatever VBP does, and both ramps
 start in the fundamental mode at every corner.
