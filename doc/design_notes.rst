@@ -7,6 +7,15 @@ and corner that made them.
 Bias and DAC
 ------------
 
+The bias turns the 20 uA at IREF into nbias. ``Mpass_p``, a PMOS whose gate is PD, passes the reference into
+the diode ``Mdiode_n`` as a common-gate stage, so the pin sits one VSG above VSS (1.00 to 1.10 V over the
+corners) and its 1 pF stays off nbias. ``Mdiode_n`` is eight 1.5 x 3.5 um fingers of 2.5 uA, in strong
+inversion (gm/Id of 8.6 /V at tt), and ``Msink_ref``, four such fingers, copies 10 uA through the low-Vt
+cascode ``Mcascode_ref`` into the loop around ``Mref`` described below. The cascode's gate comes from a stack
+of one nbias finger (``Mstack_bottom``) and one low-Vt finger at the cascode's density (``Mstack_top``), fed by
+``Maux`` and ``Mstart``. The follower sinks on nbias (``Msink_follow_ref`` and ``Msink_follow``, 18 and 90 uA
+at tt) use shorter 2.5 x 1.4 um fingers, because only their 1:5 ratio matters.
+
 The DAC's unit sources are 1.5 x 10 um PMOS fingers at 0.5 uA, in strong inversion, and every bit steers its
 current either into ITAIL or into VSS, so a unit never leaves saturation. Their 11 pF gate line VBP is driven by
 an NMOS follower. A replica follower drives the gate of ``Mref``, eight 1.5 x 4.15 um fingers whose drain current
@@ -39,7 +48,9 @@ ss_cold, and ``bias_wake`` never settled there, so the followers are 0.5 um long
 and carried 7.7% more than its share (operating point at tt), which put ITAIL at code 0 at 43.2 uA. The sink is
 now cascoded, and the cascode's gate comes from a two-diode stack at the densities of the cascode and of
 ``Mdiode_n``, so the sink's drain sits within 60 mV of nbias at every corner (``bias_wake``, PD low), which
-leaves the sink less than 1% high.
+leaves the sink less than 1% high. With the strong-inversion fingers the stack's one nbias finger carries up to 4.4 uA at
+ff_hot, the sink's drain sits 0.10 V above nbias there, and the copy is 0.7% high (operating point of
+commit a9bea37).
 
 **Off bits in triode slowed VBP.** With bits switched only at the drain, an off bit's units sat in triode with
 their drains open, and their channel charge hung on VBP through the channels' own resistance. At code 60, VBP
@@ -69,7 +80,8 @@ it, and so did a 0.42 um ``Mstart``. Every PMOS in that bin is now 1.5 um a fing
 ss_cold (``bias_wake``). In PD the 1 pF pin floats to VDD, and at release the NMOS, with its gate at 1.62 V and
 its source near 0.7 V, only works as a weak source follower, so the pin's charge drained over about 60 ns. We
 widened the NMOS to 20 um and put a PMOS in parallel, gated by PD, which conducts while the pin is near VDD.
-``bias_wake`` then read 34.5 ns at ss_cold, with the first DAC.
+``bias_wake`` then read 34.5 ns at ss_cold, with the first DAC. Both switches have since given way to the PMOS alone (see the
+strong-inversion notes below).
 
 **Short PMOS leak at ff_hot.** A 0.15 um PMOS leaks about 29 nA per um at ff_hot, which put the bias and DAC's
 PD current at 0.23 uA, and off DAC switches of that length would leak a large part of an LSB into ITAIL. Every
@@ -80,7 +92,7 @@ current is 0.54 nA (``bias_wake``, ff_hot).
 mode, which signoff sets. Without it a 4 um, 4-finger PMOS at ss and 0 C fell into a bin with negative mobility
 and the run stopped. In ``hsa`` mode 4 fingers give exactly 4.00 times one finger, while one 4 um finger gives
 about 2.1 times, so every DAC bit, ``Mref`` and the offset source are built from equal 1.5 um fingers, and every
-NMOS copy of IREF from 3.75 um fingers. A bare ngspice run of these cells must set ``ngbehavior=hsa``.
+NMOS copy of IREF from equal 1.5 x 3.5 um fingers. A bare ngspice run of these cells must set ``ngbehavior=hsa``.
 
 **Code 0 too fast at ff_hot.** With a 40 uA offset, code 0 gave 913 MHz at ff_hot on the extracted core
 (``dco``, ``.ci/run`` of commit eab27fd) against the 0.80 GHz budget, which keeps the first steps near 10 MHz.
@@ -89,6 +101,65 @@ code 0 at ff_hot, with a largest step of 9.7 MHz. Code 127 then carries 96 uA an
 ss_cold, and 1008.5 MHz once the forcers had grown (``.ci/run`` of commit 3a27248), 0.85% above
 ``range_high``. A larger LSB would buy little there, because the drawn ring stops rising
 near 1.04 GHz at ss_cold (see Layout), and it would push the steps at ff_hot above 10 MHz.
+
+**ITAIL spread from a weak-inversion mirror.** The first nbias mirror was built from 3.75 x 0.5 um fingers at
+2.5 uA, in weak inversion (gm/Id of 20 /V), and ITAIL at code 0 had a sigma of 2.84% of its mean over the 20
+samples of the sign-off draw. The kit's mismatch is a threshold shift of 3.36 mV um over the root of the gate
+area, so a copy's current spread is gm/Id times the threshold spread of the pair. In a scratch copy of the
+``dac_dc`` deck that stops at code 0 (40 samples at tt), ``Msink_ref``'s current over IREF varied by 3.28%,
+ITAIL over ``Msink_ref``'s current by 0.93%, and the bench reference's own output by 1.33%. The mirror fingers
+are now 1.5 x 3.5 um (gm/Id of 8.6 /V), and the same scratch run gives 0.89% for ``Msink_ref`` over IREF and
+1.02% for ITAIL over ``Msink_ref``. ITAIL's sigma over its mean (``dac_dc``, tt, summarised by
+``bench/post/dac_mismatch.tcl``):
+
+=====================================  ==========  ================  ================
+Draw                                   Code        Commit df80a58    Commit a9bea37
+=====================================  ==========  ================  ================
+sign-off, 20 samples (seeds 1 to 20)   0           2.84%             1.89%
+sign-off, 20 samples (seeds 1 to 20)   127         2.81%             1.86%
+``--seed 5000``, 40 samples            0           4.11%             1.99%
+``--seed 5000``, 40 samples            127         4.14%             1.95%
+=====================================  ==========  ================  ================
+
+The rest of the spread now comes from the bench reference and from the followers. Their offset moves VBP
+against ``vbp_ref`` by 1.7 mV (sigma, same scratch run), and the DAC's units turn each millivolt into about
+0.6% of ITAIL. The follower sinks add to that offset when their 1:5 ratio is off, so they keep 42 um2 of gate
+in 1.4 um long fingers. With 0.75 um fingers (13.5 um2) the ratio varied by 3.4% and ITAIL over
+``Msink_ref``'s current by 1.65%.
+
+**A strong-inversion diode could not absorb the pin.** The first strong-inversion mirror (1.5 x 4.5 um
+fingers, gm/Id of 7.5 /V, 97.5 um2 of follower sinks in 2.5 um long fingers) took 82.3 ns to wake at ss_cold
+(``bias_wake``, scratch netlists). nbias had risen to 0.82 V, so the 20 um NMOS pass switch was left with
+0.8 V of gate drive against a threshold of 0.88 V. It carried 14 uA as a current source set by nbias, and
+the pin, at 1.1 V, drifted for 100 ns. A low-Vt NMOS pass cured the drift but then put the pin's 1 pF on nbias.
+In PD the pin floats to VDD, and at release its charge (about 0.8 pC at ss_cold and 1 pC at ff_hot) lifted
+nbias by 80 mV. The diode's gm is a third of what it was in weak inversion, so nbias and the pin settled with
+a time constant of about 16 ns, and ``bias_wake`` read 100.1 ns. The NMOS pass and its PD inverter are gone.
+``Mpass_p`` alone, widened to 40 x 0.25 um, now passes IREF as a common-gate stage, which keeps the pin's
+capacitance off nbias. That gave 47.0, 53.0 and 59.6 ns at ss_cold, tt and ff_hot. At ff_hot, with a 1.98 V
+supply, the pin's charge still overshoots nbias by 0.27 V, and the tail that follows is set by nbias's own
+capacitance over the diode's gm, so the mirror fingers were shortened to 3.5 um and the follower sinks to
+1.4 um, which brought nbias from 185 to 110 um2 of gate (114 um2 in the weak-inversion design). The table
+gives the wake and the loop's phase margin (``bias_wake``):
+
+=======  ====================  ====================
+Corner   Commit df80a58        Commit a9bea37
+=======  ====================  ====================
+tt       OLDWTT                36.4 ns, 51.8 deg
+ss_cold  OLDWSS                37.7 ns, 51.7 deg
+ff_hot   OLDWFF                42.7 ns, 50.6 deg
+=======  ====================  ====================
+
+**Cascode bias out of headroom.** A strong-inversion nbias sits 0.13 V higher at ss_cold (0.80 V), and with
+standard-Vt cascodes the cascode bias would have reached about 1.6 V, at the 1.62 V supply, leaving ``Maux``
+nothing. ``Mcascode_ref`` and ``Mstack_top`` are low-Vt now, and the cascode bias is 1.47 V at ss_cold
+(1.46 V before).
+
+**Less headroom for the reference.** The pin now sits one PMOS VSG above VSS, at 1.06, 1.10 and 1.00 V at tt,
+ss_cold and ff_hot (0.63 to 0.67 V before), so the bench reference's output PMOS keeps 0.52 V at ss_cold
+against its 0.45 V saturation voltage. Its output falls to 19.69 and 19.39 uA at tt and ss_cold (19.90 and
+19.81 uA before), and ITAIL at code 0 with it, to 32.19 uA at tt (operating points of the scratch
+``dac_dc`` copy). A reference that drives IREF must keep its current up to 1.1 V on the pin.
 
 **Trapezoidal ringing on a current meter.** The trapezoidal method made the 0 V meter's current ring by
 0.37 uA, which looked like a 1% tail on ITAIL and lengthened the wake figure. The bias and DAC benches use Gear

@@ -30,7 +30,7 @@ again whenever a stage's outputs sit at one level for a few periods.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
-| IREF | input | 20 uA sunk into the macro from a PMOS reference mirror. A series switch cuts it in power-down, so the pin floats up to the reference's compliance and draws nothing. |
+| IREF | input | 20 uA sunk into the macro from a PMOS reference mirror. The pin sits one PMOS VSG above VSS (1.00 to 1.10 V over the corners), and the reference must hold its current there. In power-down that PMOS opens, so the pin floats up to the reference's compliance and draws nothing. |
 | PD | input | high powers down every branch and forces every internal node to a rail |
 | CODE[6:0] | input | DAC code, CODE[6] is the MSB, frequency rises with code |
 | LOIP, LOIN, LOQP, LOQN | output | rail-to-rail LO for 50 fF each, Q lags I by 90 degrees |

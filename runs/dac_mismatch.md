@@ -1,10 +1,58 @@
 # DAC carries under mismatch
 
-Bias and DAC of commit 2f1fe62 (32.5 uA offset) on the schematic, loaded by the core's own ITAIL diode and head line (`dac_dc`). Each carry is the
+Bias and DAC on the schematic, loaded by the core's own ITAIL diode and head line (`dac_dc`). Each carry is the
 ITAIL step across it in LSB, where the LSB is that sample's own (I127 - I0) / 127. Sigma is the sample standard
 deviation, as in signoff's `3sigma` statistic.
 
-## 300 samples at tt, another draw
+## Strong-inversion bias of commit a9bea37, tt
+
+Made by:
+
+    signoff sim signoff/whelo.toml dac_dc --corner tt --samples 20 -j 1 --out build/new_dac_tt
+    signoff sim signoff/whelo.toml dac_dc --corner tt --samples 40 --seed 5000 -j 1 --out build/new_dac_mc40
+    tclsh bench/post/dac_mismatch.tcl build/new_dac_tt
+    tclsh bench/post/dac_mismatch.tcl build/new_dac_mc40
+
+The sign-off draw:
+
+| Corner | Carry | Samples | Seeds | Mean (LSB) | Sigma (LSB) | Min (LSB) | Max (LSB) | Mean + 3 sigma (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 to 16 | 20 | 1 to 20 | 1.029 | 0.049 | 0.950 | 1.153 | 1.177 |
+| tt | 31 to 32 | 20 | 1 to 20 | 0.972 | 0.066 | 0.851 | 1.103 | 1.170 |
+| tt | 63 to 64 | 20 | 1 to 20 | 0.996 | 0.093 | 0.815 | 1.163 | 1.275 |
+
+| Corner | Code | Samples | Seeds | ITAIL mean (uA) | Sigma (uA) | Sigma/mean (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 20 | 1 to 20 | 32.158 | 0.606 | 1.89 |
+| tt | 127 | 20 | 1 to 20 | 95.389 | 1.770 | 1.86 |
+
+40 samples of another draw:
+
+| Corner | Carry | Samples | Seeds | Mean (LSB) | Sigma (LSB) | Min (LSB) | Max (LSB) | Mean + 3 sigma (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 to 16 | 40 | 50000001 to 50000040 | 0.995 | 0.037 | 0.914 | 1.091 | 1.106 |
+| tt | 31 to 32 | 40 | 50000001 to 50000040 | 1.011 | 0.083 | 0.826 | 1.195 | 1.259 |
+| tt | 63 to 64 | 40 | 50000001 to 50000040 | 1.007 | 0.122 | 0.799 | 1.325 | 1.373 |
+
+| Corner | Code | Samples | Seeds | ITAIL mean (uA) | Sigma (uA) | Sigma/mean (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 40 | 50000001 to 50000040 | 32.073 | 0.639 | 1.99 |
+| tt | 127 | 40 | 50000001 to 50000040 | 95.168 | 1.859 | 1.95 |
+
+The same 40 samples of the bias of commit df80a58, for comparison:
+
+| Corner | Code | Samples | Seeds | ITAIL mean (uA) | Sigma (uA) | Sigma/mean (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 40 | 50000001 to 50000040 | 32.680 | 1.342 | 4.11 |
+| tt | 127 | 40 | 50000001 to 50000040 | 96.929 | 4.008 | 4.14 |
+
+The sections below were made with the weak-inversion nbias mirror of commit 2f1fe62 and are kept as a record.
+Their ITAIL figures no longer hold, and their carries, which the DAC's units set, were not rerun at ss_cold and
+ff_hot or over 300 samples.
+
+## Weak-inversion bias of commit 2f1fe62
+
+### 300 samples at tt, another draw
 
 Made by:
 
@@ -19,7 +67,7 @@ Made by:
 
 Over the same 300 samples ITAIL has a sigma of 1.18 uA at code 0 (3.6% of its 32.6 uA) and 3.51 uA at code 127.
 
-## 20 samples at each corner, the sign-off draw
+### 20 samples at each corner, the sign-off draw
 
 Made by:
 
