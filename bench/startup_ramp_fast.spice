@@ -12,7 +12,7 @@ xb pdin vdd vbench 0 loip loin loqp loqn div whelo_bench
 
 .control
 save v(loip) v(loin) v(loqp) v(loqn)
-tran 20p 220n 0 30p uic
+tran 20p 250n 0 30p uic
 set wr_singlescale
 set wr_vecnames
 wrdata fast.dat v(loip) v(loin) v(loqp) v(loqn)
