@@ -129,14 +129,14 @@ in 1.4 um long fingers. With 0.75 um fingers (13.5 um2) the ratio varied by 3.4%
 
 **A strong-inversion diode could not absorb the pin.** The first strong-inversion mirror (1.5 x 4.5 um
 fingers, gm/Id of 7.5 /V, 97.5 um2 of follower sinks in 2.5 um long fingers) took 82.3 ns to wake at ss_cold
-(``bias_wake``, scratch netlists). nbias had risen to 0.82 V, so the 20 um NMOS pass switch was left with
+(``bias_wake``, trial schematics that were not committed). nbias had risen to 0.82 V, so the 20 um NMOS pass switch was left with
 0.8 V of gate drive against a threshold of 0.88 V. It carried 14 uA as a current source set by nbias, and
 the pin, at 1.1 V, drifted for 100 ns. A low-Vt NMOS pass cured the drift but then put the pin's 1 pF on nbias.
 In PD the pin floats to VDD, and at release its charge (about 0.8 pC at ss_cold and 1 pC at ff_hot) lifted
 nbias by 80 mV. The diode's gm is a third of what it was in weak inversion, so nbias and the pin settled with
 a time constant of about 16 ns, and ``bias_wake`` read 100.1 ns. The NMOS pass and its PD inverter are gone.
 ``Mpass_p`` alone, widened to 40 x 0.25 um, now passes IREF as a common-gate stage, which keeps the pin's
-capacitance off nbias. That gave 47.0, 53.0 and 59.6 ns at ss_cold, tt and ff_hot. At ff_hot, with a 1.98 V
+capacitance off nbias. That gave 47.0, 53.0 and 59.6 ns at ss_cold, tt and ff_hot (``bias_wake``, trial schematic). At ff_hot, with a 1.98 V
 supply, the pin's charge still overshoots nbias by 0.27 V, and the tail that follows is set by nbias's own
 capacitance over the diode's gm, so the mirror fingers were shortened to 3.5 um and the follower sinks to
 1.4 um, which brought nbias from 185 to 110 um2 of gate (114 um2 in the weak-inversion design). The table
@@ -145,9 +145,9 @@ gives the wake and the loop's phase margin (``bias_wake``):
 =======  ====================  ====================
 Corner   Commit df80a58        Commit a9bea37
 =======  ====================  ====================
-tt       OLDWTT                36.4 ns, 51.8 deg
-ss_cold  OLDWSS                37.7 ns, 51.7 deg
-ff_hot   OLDWFF                42.7 ns, 50.6 deg
+tt       41.0 ns, 53.3 deg      36.4 ns, 51.8 deg
+ss_cold  48.4 ns, 52.6 deg      37.7 ns, 51.7 deg
+ff_hot   42.3 ns, 52.3 deg      42.7 ns, 50.6 deg
 =======  ====================  ====================
 
 **Cascode bias out of headroom.** A strong-inversion nbias sits 0.13 V higher at ss_cold (0.80 V), and with
@@ -159,7 +159,11 @@ nothing. ``Mcascode_ref`` and ``Mstack_top`` are low-Vt now, and the cascode bia
 ss_cold and ff_hot (0.63 to 0.67 V before), so the bench reference's output PMOS keeps 0.52 V at ss_cold
 against its 0.45 V saturation voltage. Its output falls to 19.69 and 19.39 uA at tt and ss_cold (19.90 and
 19.81 uA before), and ITAIL at code 0 with it, to 32.19 uA at tt (operating points of the scratch
-``dac_dc`` copy). A reference that drives IREF must keep its current up to 1.1 V on the pin.
+``dac_dc`` copy). A reference that drives IREF must keep its current up to 1.1 V on the pin. On a supply ramp from 0 V the
+20 uA must first charge the pin to one VSG before any current reaches nbias, so on the 100 ps ramp the ring
+starts about 160 ns (tt) and 185 ns (ss_cold) after the ramp, some 25 ns later than before
+(``startup_ramp_fast`` with a 220 ns run, commit 4c6ef66). PD release is not slowed, because the pin waits at
+VDD in PD.
 
 **Trapezoidal ringing on a current meter.** The trapezoidal method made the 0 V meter's current ring by
 0.37 uA, which looked like a 1% tail on ITAIL and lengthened the wake figure. The bias and DAC benches use Gear
@@ -302,6 +306,34 @@ place of 59, and code 127 gave 1186 MHz in place of 1313 MHz. So ``function_tt``
 and the fault is aimed at ``stage_rise``. With the present stage at 32.5 uA the fault reads 0.63 to 0.74 of
 VDD over the three corners against 0.93 to 0.95 for the design (``stage_dc``, commit ba7ff34), so the stall
 is milder but still fails the row's 0.75 at every corner.
+
+**Start-up ramp bench shortened and split.** ``startup_ramps`` ran the fast and the slow supply ramp one
+after the other with a 20 ps step, to 250 ns and 1200 ns, and read the lag over 190 to 250 ns and 1140 to
+1200 ns. On the extracted core that took OLDFULLTT at tt and 1202 s (wall clock, shared machine) at ss_cold,
+most of it in the slow ramp. Its own waveforms show the ring starting about 135 ns (tt) and 160 ns (ss_cold)
+after the fast ramp and settling within 30 ns, and on the slow ramp starting near 800 ns and settled 40 ns
+after the ramp ends. The ramps are now two benches, ``startup_ramp_fast`` (to 250 ns, read from 220 ns) and
+``startup_ramp_slow`` (to 1100 ns, read from 1070 ns), which CI can run side by side, and both use the 30 ps
+step of the other benches on the extracted core. The fast ramp first stopped at 220 ns, but with the
+common-gate input of the bias the ring starts about 25 ns later on that ramp (see Bias and DAC), and at ss_cold
+it was still settling at 220 ns. The slow ramp keeps its 1 us, because what it tests is the
+release of the bias detector and the guard while the supply rises slowly (see Core). On the bias of commit
+df80a58 the lags compare as follows (CPU time of ``signoff sim``, user and system):
+
+=======  ===========  =========================  =========================  ================
+Corner   Ramp         Before: lag, CPU           Now: lag, CPU              Difference
+=======  ===========  =========================  =========================  ================
+RAMPROWS
+=======  ===========  =========================  =========================  ================
+
+The 30 ps step reads the frequency 0.3% low (1116.8 against 1120.2 MHz at tt), as it does in ``dco``, and
+moves the lag by less than 0.002 degree. With the bias of commit a9bea37 the two benches give:
+
+=======  ==============================  ==============================
+Corner   ``startup_ramp_fast``           ``startup_ramp_slow``
+=======  ==============================  ==============================
+NEWROWS
+=======  ==============================  ==============================
 
 Layout
 ------

@@ -4,29 +4,41 @@ Bias and DAC on the schematic, loaded by the core's own ITAIL diode and head lin
 ITAIL step across it in LSB, where the LSB is that sample's own (I127 - I0) / 127. Sigma is the sample standard
 deviation, as in signoff's `3sigma` statistic.
 
-## Strong-inversion bias of commit a9bea37, tt
+## Strong-inversion bias of commit a9bea37
 
 Made by:
 
     signoff sim signoff/whelo.toml dac_dc --corner tt --samples 20 -j 1 --out build/new_dac_tt
+    signoff sim signoff/whelo.toml dac_dc --corner ss_cold -j 1 --out build/new_dac_ss_cold
+    signoff sim signoff/whelo.toml dac_dc --corner ff_hot -j 1 --out build/new_dac_ff_hot
     signoff sim signoff/whelo.toml dac_dc --corner tt --samples 40 --seed 5000 -j 1 --out build/new_dac_mc40
-    tclsh bench/post/dac_mismatch.tcl build/new_dac_tt
+    tclsh bench/post/dac_mismatch.tcl build/new_dac_tt build/new_dac_ss_cold build/new_dac_ff_hot
     tclsh bench/post/dac_mismatch.tcl build/new_dac_mc40
 
-The sign-off draw:
+The sign-off draw (seeds 1 to 20) at each corner:
 
 | Corner | Carry | Samples | Seeds | Mean (LSB) | Sigma (LSB) | Min (LSB) | Max (LSB) | Mean + 3 sigma (LSB) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 15 to 16 | 20 | 1 to 20 | 1.029 | 0.049 | 0.950 | 1.153 | 1.177 |
 | tt | 31 to 32 | 20 | 1 to 20 | 0.972 | 0.066 | 0.851 | 1.103 | 1.170 |
 | tt | 63 to 64 | 20 | 1 to 20 | 0.996 | 0.093 | 0.815 | 1.163 | 1.275 |
+| ss_cold | 15 to 16 | 20 | 1 to 20 | 1.057 | 0.051 | 0.975 | 1.187 | 1.211 |
+| ss_cold | 31 to 32 | 20 | 1 to 20 | 1.005 | 0.069 | 0.879 | 1.142 | 1.212 |
+| ss_cold | 63 to 64 | 20 | 1 to 20 | 1.039 | 0.097 | 0.851 | 1.214 | 1.331 |
+| ff_hot | 15 to 16 | 20 | 1 to 20 | 1.004 | 0.046 | 0.930 | 1.120 | 1.143 |
+| ff_hot | 31 to 32 | 20 | 1 to 20 | 0.942 | 0.062 | 0.828 | 1.065 | 1.129 |
+| ff_hot | 63 to 64 | 20 | 1 to 20 | 0.958 | 0.087 | 0.787 | 1.115 | 1.219 |
 
 | Corner | Code | Samples | Seeds | ITAIL mean (uA) | Sigma (uA) | Sigma/mean (%) |
 |---|---|---|---|---|---|---|
 | tt | 0 | 20 | 1 to 20 | 32.158 | 0.606 | 1.89 |
 | tt | 127 | 20 | 1 to 20 | 95.389 | 1.770 | 1.86 |
+| ss_cold | 0 | 20 | 1 to 20 | 31.375 | 0.604 | 1.92 |
+| ss_cold | 127 | 20 | 1 to 20 | 93.522 | 1.782 | 1.91 |
+| ff_hot | 0 | 20 | 1 to 20 | 32.689 | 0.583 | 1.78 |
+| ff_hot | 127 | 20 | 1 to 20 | 96.314 | 1.679 | 1.74 |
 
-40 samples of another draw:
+40 samples of another draw at tt:
 
 | Corner | Carry | Samples | Seeds | Mean (LSB) | Sigma (LSB) | Min (LSB) | Max (LSB) | Mean + 3 sigma (LSB) |
 |---|---|---|---|---|---|---|---|---|
@@ -46,9 +58,9 @@ The same 40 samples of the bias of commit df80a58, for comparison:
 | tt | 0 | 40 | 50000001 to 50000040 | 32.680 | 1.342 | 4.11 |
 | tt | 127 | 40 | 50000001 to 50000040 | 96.929 | 4.008 | 4.14 |
 
-The sections below were made with the weak-inversion nbias mirror of commit 2f1fe62 and are kept as a record.
-Their ITAIL figures no longer hold, and their carries, which the DAC's units set, were not rerun at ss_cold and
-ff_hot or over 300 samples.
+The sections below were made with the weak-inversion nbias mirror of commit 2f1fe62, which commit df80a58
+still had, and are kept as a record. Their ITAIL figures no longer hold, and the 300-sample run was not
+repeated with the new bias.
 
 ## Weak-inversion bias of commit 2f1fe62
 
