@@ -19,7 +19,7 @@ C {lab_pin.sym} -980 -330 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -1020 -300 0 0 {name=l10 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -980 -270 0 1 {name=l11 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {common gate: holds the pin one VSG up, so its 1 pF stays off nbias; open in PD} -910 -325 0 0 0.2 0.2 {}
+T {common gate, keeps the pin and its 1 pF one VSG above nbias, open in PD} -910 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 50 0 0 {name=Mdiode_n W=12 L=3.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,7 +70,7 @@ C {lab_pin.sym} -80 -380 0 1 {name=l33 sig_type=std_logic lab=ref_out}
 C {lab_pin.sym} -120 -350 0 0 {name=l34 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} -80 -320 0 1 {name=l35 sig_type=std_logic lab=ref_cascode}
 C {lab_pin.sym} -80 -350 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {density of Mstack_top, so the sink's drain sits at nbias; low Vt for Maux headroom} -10 -375 0 0 0.2 0.2 {}
+T {density of Mstack_top, so the sink's drain sits at nbias, low Vt so Maux keeps headroom} -10 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=Msink_ref W=6 L=3.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1720 -530 0 1 {name=l71 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1680 -500 0 0 {name=l72 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1720 -470 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -500 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {2 short fingers, about 18 uA; only the ratio to Msink_follow matters} 1790 -525 0 0 0.2 0.2 {}
+T {2 short fingers, about 18 uA, since only the ratio to Msink_follow matters} 1790 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=Mfollow W=40 L=0.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
