@@ -19,7 +19,7 @@ C {lab_pin.sym} -980 -330 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -1020 -300 0 0 {name=l10 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -980 -270 0 1 {name=l11 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {common gate, keeps the pin and its 1 pF one VSG above nbias, open in PD} -910 -325 0 0 0.2 0.2 {}
+T {common gate, holds the pin one VSG above VSS and its 1 pF off nbias, open in PD} -910 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 50 0 0 {name=Mdiode_n W=12 L=3.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
