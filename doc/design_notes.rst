@@ -109,16 +109,20 @@ area, so a copy's current spread is gm/Id times the threshold spread of the pair
 ``dac_dc`` deck that stops at code 0 (40 samples at tt), ``Msink_ref``'s current over IREF varied by 3.28%,
 ITAIL over ``Msink_ref``'s current by 0.93%, and the bench reference's own output by 1.33%. The mirror fingers
 are now 1.5 x 3.5 um (gm/Id of 8.6 /V), and the same scratch run gives 0.89% for ``Msink_ref`` over IREF and
-1.02% for ITAIL over ``Msink_ref``. ITAIL's sigma over its mean (``dac_dc``, tt, summarised by
-``bench/post/dac_mismatch.tcl``):
+1.02% for ITAIL over ``Msink_ref``. ITAIL's sigma over its mean (``dac_dc``, summarised by
+``bench/post/dac_mismatch.tcl``, the sign-off draw being seeds 1 to 20 and the other draw at tt):
 
 =====================================  ==========  ================  ================
 Draw                                   Code        Commit df80a58    Commit a9bea37
 =====================================  ==========  ================  ================
-sign-off, 20 samples (seeds 1 to 20)   0           2.84%             1.89%
-sign-off, 20 samples (seeds 1 to 20)   127         2.81%             1.86%
-``--seed 5000``, 40 samples            0           4.11%             1.99%
-``--seed 5000``, 40 samples            127         4.14%             1.95%
+sign-off, 20 samples, tt               0           2.84%             1.89%
+sign-off, 20 samples, tt               127         2.81%             1.86%
+sign-off, 20 samples, ss_cold          0           2.98%             1.92%
+sign-off, 20 samples, ss_cold          127         2.97%             1.91%
+sign-off, 20 samples, ff_hot           0           2.61%             1.78%
+sign-off, 20 samples, ff_hot           127         2.56%             1.74%
+``--seed 5000``, 40 samples, tt        0           4.11%             1.99%
+``--seed 5000``, 40 samples, tt        127         4.14%             1.95%
 =====================================  ==========  ================  ================
 
 The rest of the spread now comes from the bench reference and from the followers. Their offset moves VBP
@@ -309,8 +313,8 @@ is milder but still fails the row's 0.75 at every corner.
 
 **Start-up ramp bench shortened and split.** ``startup_ramps`` ran the fast and the slow supply ramp one
 after the other with a 20 ps step, to 250 ns and 1200 ns, and read the lag over 190 to 250 ns and 1140 to
-1200 ns. On the extracted core that took OLDFULLTT at tt and 1202 s (wall clock, shared machine) at ss_cold,
-most of it in the slow ramp. Its own waveforms show the ring starting about 135 ns (tt) and 160 ns (ss_cold)
+1200 ns. On the extracted core one run of it took 1338 s at tt and 1202 s at ss_cold (wall clock of
+``signoff sim`` on the shared machine), most of it in the slow ramp. Its own waveforms show the ring starting about 135 ns (tt) and 160 ns (ss_cold)
 after the fast ramp and settling within 30 ns, and on the slow ramp starting near 800 ns and settled 40 ns
 after the ramp ends. The ramps are now two benches, ``startup_ramp_fast`` (to 250 ns, read from 220 ns) and
 ``startup_ramp_slow`` (to 1100 ns, read from 1070 ns), which CI can run side by side, and both use the 30 ps
@@ -318,16 +322,21 @@ step of the other benches on the extracted core. The fast ramp first stopped at 
 common-gate input of the bias the ring starts about 25 ns later on that ramp (see Bias and DAC), and at ss_cold
 it was still settling at 220 ns. The slow ramp keeps its 1 us, because what it tests is the
 release of the bias detector and the guard while the supply rises slowly (see Core). On the bias of commit
-df80a58 the lags compare as follows (CPU time of ``signoff sim``, user and system):
+df80a58 the lags compare as follows, each pair giving the old bench and then the new one (CPU time of
+``signoff sim``, user and system, with other simulations sharing the machine):
 
-=======  ===========  =========================  =========================  ================
-Corner   Ramp         Before: lag, CPU           Now: lag, CPU              Difference
-=======  ===========  =========================  =========================  ================
-RAMPROWS
-=======  ===========  =========================  =========================  ================
+=======  ==================  ==================  ========================  ========================
+Corner   Fast lag (deg)      Slow lag (deg)      CPU, ``startup_ramps``    CPU, fast and slow bench
+=======  ==================  ==================  ========================  ========================
+tt       89.8715, 89.8727    89.8715, 89.8727    FULLTT                    170 s, 609 s
+ss_cold  89.8748, 89.8752    89.8747, 89.8753    1202 s (wall clock)       160 s, 554 s
+=======  ==================  ==================  ========================  ========================
 
-The 30 ps step reads the frequency 0.3% low (1116.8 against 1120.2 MHz at tt), as it does in ``dco``, and
-moves the lag by less than 0.002 degree. With the bias of commit a9bea37 the two benches give:
+The 30 ps step reads the frequency 0.3% low (1116.85 against 1120.22 MHz at tt), as it does in ``dco``, and
+moves the lag by at most 0.0012 degree, against rows that allow 45 to 135 degrees. The slow bench is now the
+longest of the two, so the pair costs CI about 610 s of waiting at tt where the old bench cost FULLTT.
+
+With the bias of commit a9bea37 the two benches give:
 
 =======  ==============================  ==============================
 Corner   ``startup_ramp_fast``           ``startup_ramp_slow``
