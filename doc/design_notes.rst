@@ -328,20 +328,26 @@ df80a58 the lags compare as follows, each pair giving the old bench and then the
 =======  ==================  ==================  ========================  ========================
 Corner   Fast lag (deg)      Slow lag (deg)      CPU, ``startup_ramps``    CPU, fast and slow bench
 =======  ==================  ==================  ========================  ========================
-tt       89.8715, 89.8727    89.8715, 89.8727    FULLTT                    170 s, 609 s
+tt       89.8715, 89.8727    89.8715, 89.8727    1059 s                    170 s, 609 s
 ss_cold  89.8748, 89.8752    89.8747, 89.8753    1202 s (wall clock)       160 s, 554 s
 =======  ==================  ==================  ========================  ========================
 
 The 30 ps step reads the frequency 0.3% low (1116.85 against 1120.22 MHz at tt), as it does in ``dco``, and
 moves the lag by at most 0.0012 degree, against rows that allow 45 to 135 degrees. The slow bench is now the
-longest of the two, so the pair costs CI about 610 s of waiting at tt where the old bench cost FULLTT.
+longest of the two, so the pair costs CI about 610 s of waiting at tt where the old bench cost 1059 s, and
+779 s of CPU time in place of 1059 s.
 
-With the bias of commit a9bea37 the two benches give:
+With the bias of commit a9bea37 the two benches give the lags and CPU times below (commit 2c5cba3 for the
+fast bench and 4c6ef66 for the slow one, whose deck has not changed since). The ``.ci/run`` of commit 4aa9595
+had 89.869 to 89.875 degrees on both rows. At tt the fast bench reads 0.008 degree below the slow one,
+because its ring started only 60 ns before the end of the run.
 
 =======  ==============================  ==============================
 Corner   ``startup_ramp_fast``           ``startup_ramp_slow``
 =======  ==============================  ==============================
-NEWROWS
+tt       89.8667 deg, 136 s              89.8748 deg, 602 s
+ss_cold  89.8754 deg, 121 s              89.8751 deg, 515 s
+ff_hot   89.8695 deg, 147 s              89.8691 deg, 580 s
 =======  ==============================  ==============================
 
 Layout
