@@ -154,6 +154,9 @@ ss_cold  48.4 ns, 52.6 deg      37.7 ns, 51.7 deg
 ff_hot   42.3 ns, 52.3 deg      42.7 ns, 50.6 deg
 =======  ====================  ====================
 
+At the supply crossings the new bias wakes in 30.5 ns with 52.9 degrees at ss_cold and 1.98 V, and in 43.8 ns
+with 51.0 degrees at ff_hot and 1.62 V (``bias_wake`` with ``--at vdd``, commit e6f2eaf).
+
 **Cascode bias out of headroom.** A strong-inversion nbias sits 0.13 V higher at ss_cold (0.80 V), and with
 standard-Vt cascodes the cascode bias would have reached about 1.6 V, at the 1.62 V supply, leaving ``Maux``
 nothing. ``Mcascode_ref`` and ``Mstack_top`` are low-Vt now, and the cascode bias is 1.47 V at ss_cold
