@@ -7,6 +7,15 @@ and corner that made them.
 Bias and DAC
 ------------
 
+The bias turns the 20 uA at IREF into nbias. ``Mpass_p``, a PMOS whose gate is PD, passes the reference into
+the diode ``Mdiode_n`` as a common-gate stage, so the pin sits one VSG above VSS (1.00 to 1.10 V over the
+corners) and its 1 pF stays off nbias. ``Mdiode_n`` is eight 1.5 x 3.5 um fingers of 2.5 uA, in strong
+inversion (gm/Id of 8.6 /V at tt), and ``Msink_ref``, four such fingers, copies 10 uA through the low-Vt
+cascode ``Mcascode_ref`` into the loop around ``Mref`` described below. The cascode's gate comes from a stack
+of one nbias finger (``Mstack_bottom``) and one low-Vt finger at the cascode's density (``Mstack_top``), fed by
+``Maux`` and ``Mstart``. The follower sinks on nbias (``Msink_follow_ref`` and ``Msink_follow``, 18 and 90 uA
+at tt) use shorter 2.5 x 1.4 um fingers, because only their 1:5 ratio matters.
+
 The DAC's unit sources are 1.5 x 10 um PMOS fingers at 0.5 uA, in strong inversion, and every bit steers its
 current either into ITAIL or into VSS, so a unit never leaves saturation. Their 11 pF gate line VBP is driven by
 an NMOS follower. A replica follower drives the gate of ``Mref``, eight 1.5 x 4.15 um fingers whose drain current
@@ -39,7 +48,9 @@ ss_cold, and ``bias_wake`` never settled there, so the followers are 0.5 um long
 and carried 7.7% more than its share (operating point at tt), which put ITAIL at code 0 at 43.2 uA. The sink is
 now cascoded, and the cascode's gate comes from a two-diode stack at the densities of the cascode and of
 ``Mdiode_n``, so the sink's drain sits within 60 mV of nbias at every corner (``bias_wake``, PD low), which
-leaves the sink less than 1% high.
+leaves the sink less than 1% high. With the strong-inversion fingers the stack's one nbias finger carries up to 4.4 uA at
+ff_hot, the sink's drain sits 0.10 V above nbias there, and the copy is 0.7% high (operating point of
+commit a9bea37).
 
 **Off bits in triode slowed VBP.** With bits switched only at the drain, an off bit's units sat in triode with
 their drains open, and their channel charge hung on VBP through the channels' own resistance. At code 60, VBP
@@ -55,7 +66,7 @@ off, VBP followed the loop node within 0.5 mV. Every bit now has a dump switch t
 **Stalled start on a fast supply ramp.** The cascode bias first came from ``Maux`` alone, whose gate is VBP. On
 a 100 ps supply ramp with PD low and every node at 0 V, the DAC's gate capacitance carried VBP up to 1.73 V with
 VDD, so ``Maux`` was off, the cascode and the 10 uA sink stayed off, and VBP stayed near 0.87 V with the units
-almost off. The ring had not started after 250 ns (``startup_ramps``, fast ramp, tt and ss_cold). A 1.5 x 20 um
+almost off. The ring had not started after 250 ns (fast ramp of the former ``startup_ramps``, now ``startup_ramp_fast``, tt and ss_cold). A 1.5 x 20 um
 ``Mstart`` with its gate at nbias left only 1.4 nA in the stack at ss_cold, and the fast ramp still stalled
 there. With its gate at VSS it feeds the stack 0.45 to 2.0 uA over the corners, whatever VBP does, and both ramps
 start in the fundamental mode at every corner.
@@ -69,7 +80,8 @@ it, and so did a 0.42 um ``Mstart``. Every PMOS in that bin is now 1.5 um a fing
 ss_cold (``bias_wake``). In PD the 1 pF pin floats to VDD, and at release the NMOS, with its gate at 1.62 V and
 its source near 0.7 V, only works as a weak source follower, so the pin's charge drained over about 60 ns. We
 widened the NMOS to 20 um and put a PMOS in parallel, gated by PD, which conducts while the pin is near VDD.
-``bias_wake`` then read 34.5 ns at ss_cold, with the first DAC.
+``bias_wake`` then read 34.5 ns at ss_cold, with the first DAC. Both switches have since given way to the PMOS alone (see the
+strong-inversion notes below).
 
 **Short PMOS leak at ff_hot.** A 0.15 um PMOS leaks about 29 nA per um at ff_hot, which put the bias and DAC's
 PD current at 0.23 uA, and off DAC switches of that length would leak a large part of an LSB into ITAIL. Every
@@ -80,7 +92,7 @@ current is 0.54 nA (``bias_wake``, ff_hot).
 mode, which signoff sets. Without it a 4 um, 4-finger PMOS at ss and 0 C fell into a bin with negative mobility
 and the run stopped. In ``hsa`` mode 4 fingers give exactly 4.00 times one finger, while one 4 um finger gives
 about 2.1 times, so every DAC bit, ``Mref`` and the offset source are built from equal 1.5 um fingers, and every
-NMOS copy of IREF from 3.75 um fingers. A bare ngspice run of these cells must set ``ngbehavior=hsa``.
+NMOS copy of IREF from equal 1.5 x 3.5 um fingers. A bare ngspice run of these cells must set ``ngbehavior=hsa``.
 
 **Code 0 too fast at ff_hot.** With a 40 uA offset, code 0 gave 913 MHz at ff_hot on the extracted core
 (``dco``, ``.ci/run`` of commit eab27fd) against the 0.80 GHz budget, which keeps the first steps near 10 MHz.
@@ -89,6 +101,76 @@ code 0 at ff_hot, with a largest step of 9.7 MHz. Code 127 then carries 96 uA an
 ss_cold, and 1008.5 MHz once the forcers had grown (``.ci/run`` of commit 3a27248), 0.85% above
 ``range_high``. A larger LSB would buy little there, because the drawn ring stops rising
 near 1.04 GHz at ss_cold (see Layout), and it would push the steps at ff_hot above 10 MHz.
+
+**ITAIL spread from a weak-inversion mirror.** The first nbias mirror was built from 3.75 x 0.5 um fingers at
+2.5 uA, in weak inversion (gm/Id of 20 /V), and ITAIL at code 0 had a sigma of 2.84% of its mean over the 20
+samples of the sign-off draw. The kit's mismatch is a threshold shift of 3.36 mV um over the root of the gate
+area, so a copy's current spread is gm/Id times the threshold spread of the pair. In a scratch copy of the
+``dac_dc`` deck that stops at code 0 (40 samples at tt), ``Msink_ref``'s current over IREF varied by 3.28%,
+ITAIL over ``Msink_ref``'s current by 0.93%, and the bench reference's own output by 1.33%. The mirror fingers
+are now 1.5 x 3.5 um (gm/Id of 8.6 /V), and the same scratch run gives 0.89% for ``Msink_ref`` over IREF and
+1.02% for ITAIL over ``Msink_ref``. ITAIL's sigma over its mean (``dac_dc``, summarised by
+``bench/post/dac_mismatch.tcl``, the sign-off draw being seeds 1 to 20 and the other draw at tt):
+
+=====================================  ==========  ================  ================
+Draw                                   Code        Commit df80a58    Commit a9bea37
+=====================================  ==========  ================  ================
+sign-off, 20 samples, tt               0           2.84%             1.89%
+sign-off, 20 samples, tt               127         2.81%             1.86%
+sign-off, 20 samples, ss_cold          0           2.98%             1.92%
+sign-off, 20 samples, ss_cold          127         2.97%             1.91%
+sign-off, 20 samples, ff_hot           0           2.61%             1.78%
+sign-off, 20 samples, ff_hot           127         2.56%             1.74%
+``--seed 5000``, 40 samples, tt        0           4.11%             1.99%
+``--seed 5000``, 40 samples, tt        127         4.14%             1.95%
+=====================================  ==========  ================  ================
+
+The rest of the spread now comes from the bench reference and from the followers. Their offset moves VBP
+against ``vbp_ref`` by 1.7 mV (sigma, same scratch run), and the DAC's units turn each millivolt into about
+0.6% of ITAIL. The follower sinks add to that offset when their 1:5 ratio is off, so they keep 42 um2 of gate
+in 1.4 um long fingers. With 0.75 um fingers (13.5 um2) the ratio varied by 3.4% and ITAIL over
+``Msink_ref``'s current by 1.65%.
+
+**A strong-inversion diode could not absorb the pin.** The first strong-inversion mirror (1.5 x 4.5 um
+fingers, gm/Id of 7.5 /V, 97.5 um2 of follower sinks in 2.5 um long fingers) took 82.3 ns to wake at ss_cold
+(``bias_wake``, trial schematics that were not committed). nbias had risen to 0.82 V, so the 20 um NMOS pass switch was left with
+0.8 V of gate drive against a threshold of 0.88 V. It carried 14 uA as a current source set by nbias, and
+the pin, at 1.1 V, drifted for 100 ns. A low-Vt NMOS pass cured the drift but then put the pin's 1 pF on nbias.
+In PD the pin floats to VDD, and at release its charge (about 0.8 pC at ss_cold and 1 pC at ff_hot) lifted
+nbias by 80 mV. The diode's gm is a third of what it was in weak inversion, so nbias and the pin settled with
+a time constant of about 16 ns, and ``bias_wake`` read 100.1 ns. The NMOS pass and its PD inverter are gone.
+``Mpass_p`` alone, widened to 40 x 0.25 um, now passes IREF as a common-gate stage, which keeps the pin's
+capacitance off nbias. That gave 47.0, 53.0 and 59.6 ns at ss_cold, tt and ff_hot (``bias_wake``, trial schematic). At ff_hot, with a 1.98 V
+supply, the pin's charge still overshoots nbias by 0.27 V, and the tail that follows is set by nbias's own
+capacitance over the diode's gm, so the mirror fingers were shortened to 3.5 um and the follower sinks to
+1.4 um, which brought nbias from 185 to 110 um2 of gate (114 um2 in the weak-inversion design). The table
+gives the wake and the loop's phase margin (``bias_wake``):
+
+=======  ====================  ====================
+Corner   Commit df80a58        Commit a9bea37
+=======  ====================  ====================
+tt       41.0 ns, 53.3 deg      36.4 ns, 51.8 deg
+ss_cold  48.4 ns, 52.6 deg      37.7 ns, 51.7 deg
+ff_hot   42.3 ns, 52.3 deg      42.7 ns, 50.6 deg
+=======  ====================  ====================
+
+At the supply crossings the new bias wakes in 30.5 ns with 52.9 degrees at ss_cold and 1.98 V, and in 43.8 ns
+with 51.0 degrees at ff_hot and 1.62 V (``bias_wake`` with ``--at vdd``, commit e6f2eaf).
+
+**Cascode bias out of headroom.** A strong-inversion nbias sits 0.13 V higher at ss_cold (0.80 V), and with
+standard-Vt cascodes the cascode bias would have reached about 1.6 V, at the 1.62 V supply, leaving ``Maux``
+nothing. ``Mcascode_ref`` and ``Mstack_top`` are low-Vt now, and the cascode bias is 1.47 V at ss_cold
+(1.46 V before).
+
+**Less headroom for the reference.** The pin now sits one PMOS VSG above VSS, at 1.06, 1.10 and 1.00 V at tt,
+ss_cold and ff_hot (0.63 to 0.67 V before), so the bench reference's output PMOS keeps 0.52 V at ss_cold
+against its 0.45 V saturation voltage. Its output falls to 19.69 and 19.39 uA at tt and ss_cold (19.90 and
+19.81 uA before), and ITAIL at code 0 with it, to 32.19 uA at tt (operating points of the scratch
+``dac_dc`` copy). A reference that drives IREF must keep its current up to 1.1 V on the pin. On a supply ramp from 0 V the
+20 uA must first charge the pin to one VSG before any current reaches nbias, so on the 100 ps ramp the ring
+starts about 160 ns (tt) and 185 ns (ss_cold) after the ramp, some 25 ns later than before
+(``startup_ramp_fast`` with a 220 ns run, commit 4c6ef66). PD release is not slowed, because the pin waits at
+VDD in PD.
 
 **Trapezoidal ringing on a current meter.** The trapezoidal method made the 0 V meter's current ring by
 0.37 uA, which looked like a 1% tail on ITAIL and lengthened the wake figure. The bias and DAC benches use Gear
@@ -335,6 +417,45 @@ is milder but still fails the row's 0.75 at every corner.
 **core_start timed out at tt.** With the machine shared by other simulations, ``core_start`` at tt on commit
 1a74df5 had finished its first two cases (the 100 ps and the 10 us ramp) when it reached its 30 minutes, and
 the same bench at ss_cold finished its four cases in 28 minutes. It now has 45 minutes.
+
+**Start-up ramp bench shortened and split.** ``startup_ramps`` ran the fast and the slow supply ramp one
+after the other with a 20 ps step, to 250 ns and 1200 ns, and read the lag over 190 to 250 ns and 1140 to
+1200 ns. On the extracted core one run of it took 1338 s at tt and 1202 s at ss_cold (wall clock of
+``signoff sim`` on the shared machine), most of it in the slow ramp. Its own waveforms show the ring starting about 135 ns (tt) and 160 ns (ss_cold)
+after the fast ramp and settling within 30 ns, and on the slow ramp starting near 800 ns and settled 40 ns
+after the ramp ends. The ramps are now two benches, ``startup_ramp_fast`` (to 250 ns, read from 220 ns) and
+``startup_ramp_slow`` (to 1100 ns, read from 1070 ns), which CI can run side by side, and both use the 30 ps
+step of the other benches on the extracted core. The fast ramp first stopped at 220 ns, but with the
+common-gate input of the bias the ring starts about 25 ns later on that ramp (see Bias and DAC), and at ss_cold
+it was still settling at 220 ns. The slow ramp keeps its 1 us, because what it tests is the
+release of the bias detector and the guard while the supply rises slowly (see Core). On the bias of commit
+df80a58 the lags compare as follows, each pair giving the old bench and then the new one (CPU time of
+``signoff sim``, user and system, with other simulations sharing the machine):
+
+=======  ==================  ==================  ========================  ========================
+Corner   Fast lag (deg)      Slow lag (deg)      CPU, ``startup_ramps``    CPU, fast and slow bench
+=======  ==================  ==================  ========================  ========================
+tt       89.8715, 89.8727    89.8715, 89.8727    1059 s                    170 s, 609 s
+ss_cold  89.8748, 89.8752    89.8747, 89.8753    1202 s (wall clock)       160 s, 554 s
+=======  ==================  ==================  ========================  ========================
+
+The 30 ps step reads the frequency 0.3% low (1116.85 against 1120.22 MHz at tt), as it does in ``dco``, and
+moves the lag by at most 0.0012 degree, against rows that allow 45 to 135 degrees. The slow bench is now the
+longest of the two, so the pair costs CI about 610 s of waiting at tt where the old bench cost 1059 s, and
+779 s of CPU time in place of 1059 s.
+
+With the bias of commit a9bea37 the two benches give the lags and CPU times below (commit 2c5cba3 for the
+fast bench and 4c6ef66 for the slow one, whose deck has not changed since). The ``.ci/run`` of commit 4aa9595
+had 89.869 to 89.875 degrees on both rows. At tt the fast bench reads 0.008 degree below the slow one,
+because its ring started only 60 ns before the end of the run.
+
+=======  ==============================  ==============================
+Corner   ``startup_ramp_fast``           ``startup_ramp_slow``
+=======  ==============================  ==============================
+tt       89.8667 deg, 136 s              89.8748 deg, 602 s
+ss_cold  89.8754 deg, 121 s              89.8751 deg, 515 s
+ff_hot   89.8695 deg, 147 s              89.8691 deg, 580 s
+=======  ==============================  ==============================
 
 Layout
 ------
