@@ -4,8 +4,8 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_wave read_response column difference crossings frequency lag \
-        wake code_frequencies largest_step largest_deviation division_ratio average settling \
-        rms peak hold_timing loop_margin duty_cycle
+        wake code_frequencies time_constant largest_step largest_deviation \
+        division_ratio average settling rms peak hold_timing loop_margin duty_cycle
     # differential swing that an edge must cross, in volts
     variable hysteresis 0.1
 }
@@ -345,6 +345,17 @@ proc ::measure::wake {time pd values args} {
 # Frequency of each code in a staircase: code k holds from
 # start + k * dwell, and is measured after settle for the rest of its dwell.
 proc ::measure::code_frequencies {time values start dwell settle count} {
+    foreach {name field} [list start $start dwell $dwell settle $settle] {
+        if {![Finite $field]} {
+            error "code_frequencies: $name is '$field', not a number" "" {MEASURE GARBLED}
+        }
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "code_frequencies: count is '$count', not a number of codes" "" {MEASURE GARBLED}
+    }
+    if {$dwell <= 0 || $settle < 0} {
+        error "code_frequencies: dwell $dwell and settle $settle must be positive" "" {MEASURE GARBLED}
+    }
     if {$settle >= $dwell} {
         error "code_frequencies: settle $settle is not shorter than dwell $dwell"
     }
@@ -365,6 +376,122 @@ proc ::measure::code_frequencies {time values start dwell settle count} {
         }
     }
     return $result
+}
+
+# Time constant of the frequency's approach after a step at time step. Each
+# whole cycle between step (or step plus the -skip option, to pass over a
+# glitch) and to, from rising to rising and from falling to falling edge,
+# gives a frequency at its middle, and a + b exp(-(t - step) / tau) is
+# fitted to them by least squares. Returns a dict of tau, final (a)
+# and change (-b, the step from the start to the final frequency). Fewer than
+# ten cycles is an error, and so is a window with no exponential approach: a
+# best tau at either end of the search, or a fit that leaves more than half
+# of the frequencies' scatter.
+proc ::measure::time_constant {time values step to args} {
+    set skip 0.0
+    foreach {option value} $args {
+        switch -- $option {
+            -skip { set skip $value }
+            default { error "time_constant: unknown option $option" }
+        }
+    }
+    Samples time_constant $time $values
+    foreach {name field} [list step $step to $to skip $skip] {
+        if {![Finite $field]} {
+            error "time_constant: $name is '$field', not a number" "" {MEASURE GARBLED}
+        }
+    }
+    if {!($to > $step + $skip) || $skip < 0} {
+        error "time_constant: empty window from $step to $to"
+    }
+    if {$step < [lindex $time 0] || $to > [lindex $time end] * (1.0 + 1e-9)} {
+        error "time_constant: window $step to $to lies outside the waveform" "" {MEASURE TRUNCATED}
+    }
+    set edges [crossings $time $values]
+    set points {}
+    foreach direction {1 -1} {
+        set times [EdgeTimes $edges $direction [expr {$step + $skip}] $to]
+        foreach first [lrange $times 0 end-1] second [lrange $times 1 end] {
+            lappend points [list [expr {($first + $second) / 2.0 - $step}] [expr {1.0 / ($second - $first)}]]
+        }
+    }
+    if {[llength $points] < 10} {
+        error "time_constant: [llength $points] cycles after the step, fewer than 10" "" {MEASURE SHORT}
+    }
+
+    # geometric search over tau, then golden sections about the best
+    set span [expr {$to - $step}]
+    set lowest [expr {$span / 1000.0}]
+    set highest [expr {$span / 2.0}]
+    set count 200
+    set best ""
+    for {set k 0} {$k <= $count} {incr k} {
+        set tau [expr {$lowest * pow($highest / $lowest, double($k) / $count)}]
+        set error [lindex [ExponentialFit $points $tau] 0]
+        if {$best eq "" || $error < $bestError} {
+            set best $k
+            set bestError $error
+        }
+    }
+    if {$best == 0 || $best == $count} {
+        error "time_constant: no exponential approach between $step and $to" "" {MEASURE NOFIT}
+    }
+    set ratio [expr {pow($highest / $lowest, 1.0 / $count)}]
+    set left [expr {$lowest * pow($highest / $lowest, double($best - 1) / $count)}]
+    set right [expr {$left * $ratio * $ratio}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 60} {incr k} {
+        set inner [expr {$right - $golden * ($right - $left)}]
+        set outer [expr {$left + $golden * ($right - $left)}]
+        if {[lindex [ExponentialFit $points $inner] 0] < [lindex [ExponentialFit $points $outer] 0]} {
+            set right $outer
+        } else {
+            set left $inner
+        }
+    }
+    set tau [expr {($left + $right) / 2.0}]
+    lassign [ExponentialFit $points $tau] error final coefficient
+
+    # the approach must explain most of the scatter, or the fit is of noise
+    set mean [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / [llength $points]}]
+    set scatter 0.0
+    foreach point $points {
+        set scatter [expr {$scatter + pow([lindex $point 1] - $mean, 2)}]
+    }
+    if {$error > 0.5 * $scatter} {
+        error "time_constant: no exponential approach between $step and $to" "" {MEASURE NOFIT}
+    }
+    dict create tau $tau final $final change [expr {-$coefficient}]
+}
+
+# squared error, a and b of the least-squares fit of a + b exp(-t / tau) to points of t and f
+proc ::measure::ExponentialFit {points tau} {
+    set n 0.0
+    set sx 0.0
+    set sxx 0.0
+    set sy 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point t f
+        set x [expr {exp(-$t / $tau)}]
+        set n [expr {$n + 1.0}]
+        set sx [expr {$sx + $x}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sy [expr {$sy + $f}]
+        set sxy [expr {$sxy + $x * $f}]
+    }
+    set determinant [expr {$n * $sxx - $sx * $sx}]
+    if {$determinant <= 0} {
+        return [list Inf 0.0 0.0]
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / $determinant}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    set error 0.0
+    foreach point $points {
+        lassign $point t f
+        set error [expr {$error + pow($f - $a - $b * exp(-$t / $tau), 2)}]
+    }
+    list $error $a $b
 }
 
 # Fraction of time above threshold, over the whole periods between the first

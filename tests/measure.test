@@ -183,6 +183,122 @@ test codes-truncated {a staircase longer than the waveform is an error} -body {
         [measure::column $wave v(loip)] [measure::column $wave v(loin)]] 10e-9 20e-9 5e-9 5}
 } -result {MEASURE TRUNCATED}
 
+# staircases that settle with a 6 ns time constant, 10 MHz a step
+proc settling_codes {name dwell settle} {
+    set wave [load $name]
+    measure::code_frequencies [measure::column $wave time] [measure::difference \
+        [measure::column $wave v(loip)] [measure::column $wave v(loin)]] 10e-9 $dwell $settle 5
+}
+proc mhz_errors {values expected} {
+    lmap value $values target $expected {format %.2f [expr {($value - $target) / 1e6}]}
+}
+set settlingTargets {0.80e9 0.81e9 0.82e9 0.83e9 0.84e9}
+
+test codes-settled {a read 28 ns (4.7 time constants) after each step finds every code within 0.2 MHz} -body {
+    set values [settling_codes settling_slow 40e-9 28e-9]
+    lmap value $values expected $settlingTargets {near $value $expected 0.2e6}
+} -result {1 1 1 1 1}
+
+test codes-settled-steps {the settled read gives every step as 10 MHz within 0.3 MHz} -body {
+    set values [settling_codes settling_slow 40e-9 28e-9]
+    lmap low [lrange $values 0 end-1] high [lrange $values 1 end] {near [expr {$high - $low}] 10e6 0.3e6}
+} -result {1 1 1 1}
+
+test codes-early {a read 4 ns after each step is 0.5 to 1.2 MHz low at every code after the first} -body {
+    set values [settling_codes settling_slow 40e-9 4e-9]
+    lmap value [lrange $values 1 end] expected [lrange $settlingTargets 1 end] {
+        expr {$expected - $value > 0.5e6 && $expected - $value < 1.2e6}
+    }
+} -result {1 1 1 1}
+
+test codes-early-rising {at 12 ns a code, a rising read from 6 ns is 2 to 3.5 MHz low} -body {
+    set values [settling_codes settling_rising 12e-9 6e-9]
+    lmap value [lrange $values 1 end] expected [lrange $settlingTargets 1 end] {
+        expr {$expected - $value > 2e6 && $expected - $value < 3.5e6}
+    }
+} -result {1 1 1 1}
+
+test codes-early-falling {at 12 ns a code, a falling read from 6 ns is 2 to 3.5 MHz high} -body {
+    set values [lreverse [settling_codes settling_falling 12e-9 6e-9]]
+    lmap value [lrange $values 0 end-1] expected [lrange $settlingTargets 0 end-1] {
+        expr {$value - $expected > 2e6 && $value - $expected < 3.5e6}
+    }
+} -result {1 1 1 1}
+
+test codes-bad-count {a count that is not a positive whole number is an error} -body {
+    set wave [load staircase]
+    error_code {measure::code_frequencies [measure::column $wave time] [measure::difference \
+        [measure::column $wave v(loip)] [measure::column $wave v(loin)]] 10e-9 20e-9 5e-9 2.5}
+} -result {MEASURE GARBLED}
+
+test codes-negative-settle {a negative settle is an error} -body {
+    set wave [load staircase]
+    error_code {measure::code_frequencies [measure::column $wave time] [measure::difference \
+        [measure::column $wave v(loip)] [measure::column $wave v(loin)]] 10e-9 20e-9 -1e-9 4}
+} -result {MEASURE GARBLED}
+
+# time constant of a frequency step, built here: f0 until 20 ns, then toward f1 with tau
+proc frequency_step {f0 f1 tau} {
+    set time {}
+    set values {}
+    for {set n 0} {$n <= 20000} {incr n} {
+        set t [expr {$n * 5e-12}]
+        if {$t < 20e-9} {
+            set phase [expr {$f0 * $t}]
+        } else {
+            set u [expr {$t - 20e-9}]
+            set phase [expr {$f0 * 20e-9 + $f1 * $u + ($f0 - $f1) * $tau * (1 - exp(-$u / $tau))}]
+        }
+        lappend time $t
+        lappend values [expr {0.9 * sin(2 * acos(-1.0) * $phase)}]
+    }
+    list $time $values
+}
+
+test tau-rising {a step from 0.80 to 0.81 GHz with a 6 ns time constant reads 6 ns and +10 MHz} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    set fit [measure::time_constant $time $values 20e-9 80e-9]
+    list [near [dict get $fit tau] 6e-9 0.1e-9] [near [dict get $fit change] 10e6 0.3e6] \
+        [near [dict get $fit final] 0.81e9 0.1e6]
+} -result {1 1 1}
+
+test tau-falling {a step down with a 3 ns time constant reads 3 ns and -10 MHz} -body {
+    lassign [frequency_step 0.81e9 0.80e9 3e-9] time values
+    set fit [measure::time_constant $time $values 20e-9 80e-9]
+    list [near [dict get $fit tau] 3e-9 0.1e-9] [near [dict get $fit change] -10e6 0.3e6]
+} -result {1 1}
+
+test tau-skip {cycles left out after the step do not move the time constant or the change} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    set fit [measure::time_constant $time $values 20e-9 80e-9 -skip 3e-9]
+    list [near [dict get $fit tau] 6e-9 0.1e-9] [near [dict get $fit change] 10e6 0.3e6]
+} -result {1 1}
+
+test tau-option {an unknown option is an error} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    catch {measure::time_constant $time $values 20e-9 80e-9 -from 3e-9}
+} -result 1
+
+test tau-no-step {a steady frequency has no time constant} -body {
+    lassign [frequency_step 0.80e9 0.80e9 6e-9] time values
+    error_code {measure::time_constant $time $values 20e-9 80e-9}
+} -result {MEASURE NOFIT}
+
+test tau-short {a window of a few cycles is an error} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    error_code {measure::time_constant $time $values 20e-9 24e-9}
+} -result {MEASURE SHORT}
+
+test tau-outside {a window past the waveform is an error} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    error_code {measure::time_constant $time $values 20e-9 120e-9}
+} -result {MEASURE TRUNCATED}
+
+test tau-garbled {a step time that is no number is an error} -body {
+    lassign [frequency_step 0.80e9 0.81e9 6e-9] time values
+    error_code {measure::time_constant $time $values soon 80e-9}
+} -result {MEASURE GARBLED}
+
 test step-last {the largest step is found at the top} -body {
     measure::largest_step {1.0 2.0 3.0 7.0}
 } -result {4.0 2}

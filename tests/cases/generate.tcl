@@ -120,6 +120,33 @@ proc staircase {t} {
 }
 write_case [file join $out staircase.dat] {v(loip) v(loin)} 5e-12 90e-9 {t {staircase $t} ::}
 
+# staircases whose frequency approaches each code's in first order with a 6 ns time constant, from
+# 10 ns on, at 0.80 to 0.84 GHz in 10 MHz steps: rising and falling at 12 ns a code, rising at 40
+proc settling_staircase {t dwell frequencies} {
+    set tau 6e-9
+    set phase [expr {[lindex $frequencies 0] * min($t, 10e-9)}]
+    set now [lindex $frequencies 0]
+    set slot 0
+    foreach target $frequencies {
+        set begin [expr {10e-9 + $slot * $dwell}]
+        if {$t <= $begin} { break }
+        set end [expr {$slot == [llength $frequencies] - 1 ? $t : min($t, $begin + $dwell)}]
+        set span [expr {$end - $begin}]
+        set phase [expr {$phase + $target * $span + ($now - $target) * $tau * (1 - exp(-$span / $tau))}]
+        set now [expr {$target + ($now - $target) * exp(-$span / $tau)}]
+        incr slot
+    }
+    set s [expr {sin(2 * acos(-1.0) * $phase)}]
+    list [expr {0.9 + 0.9 * $s}] [expr {0.9 - 0.9 * $s}]
+}
+set rising {0.80e9 0.81e9 0.82e9 0.83e9 0.84e9}
+write_case [file join $out settling_rising.dat] {v(loip) v(loin)} 5e-12 72e-9 \
+    [list t "settling_staircase \$t 12e-9 [list $rising]" ::]
+write_case [file join $out settling_falling.dat] {v(loip) v(loin)} 5e-12 72e-9 \
+    [list t "settling_staircase \$t 12e-9 [list [lreverse $rising]]" ::]
+write_case [file join $out settling_slow.dat] {v(loip) v(loin)} 5e-12 212e-9 \
+    [list t "settling_staircase \$t 40e-9 [list $rising]" ::]
+
 # LO at 1 GHz against divided outputs at exactly /16 and at /8
 proc divided {t ratio} {
     set phase [expr {1e9 * $t}]
