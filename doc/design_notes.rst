@@ -317,11 +317,43 @@ of a mismatch trial at ff_hot stayed in ngspice's transient operating point for 
 the ring nodes, the filter node and the hold logic's own running node, and lets the hold lines follow.
 
 **Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with
-15 ns a code and a 20 ps step took 24 minutes at tt. It now dwells 12 ns a code with a 30 ps step, which
-moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns, ``push``
-reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the lag read
-over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to 100 ps,
-since the ring runs for only 90 ns before the long PD spell.
+15 ns a code and a 20 ps step took 24 minutes at tt. Every bench on the extracted core limits its step to
+30 ps, which moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns,
+``push`` reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the
+lag read over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to
+100 ps, since the ring runs for only 90 ns before the long PD spell. ``dco`` now spends twice its former time
+on the transistors (next note), so it runs its codes as four staircases of 32 codes, each from its own PD
+release and in its own folder, which ngspice runs side by side. The bench keeps up to five runs going at
+once (``WHELO_JOBS`` sets another count), and a run that fails stops the others.
+
+**Code steps read before the ring had settled.** ``dco`` held each code for 12 ns and read it from 6 ns on.
+The design bench ``code_settle`` (``bench/design.toml``) steps the code from 0 to 1 and back, from 63 to 64
+and back and from 126 to 127 and back, 60 ns a step, and fits a time constant to the cycle-by-cycle frequency
+from 3 ns after each single-bit step. The table gives those time constants and how far a 6 ns read falls
+short of the frequency over the last 20 ns of the step, for the steps at code 0.
+
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+Corner   LSB step    0 to 1 (ns)  1 to 0 (ns)  126 to 127     127 to 126     Short at 6    Short at 22
+         at code 0                             (ns)           (ns)           ns (MHz)      ns (MHz)
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+tt       8.21 MHz    4.86         5.03         3.23           3.09           1.28, 1.19    0.08, 0.09
+ss_cold  6.38 MHz    5.36         5.42         4.03           2.76           1.19, 1.19    0.07, 0.10
+ff_hot   9.58 MHz    5.07         5.09         2.51           3.54           1.46, 1.56    0.11, 0.08
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+
+A carry moves most of the way within 3 ns, after a first cycle some 30 MHz slow while the bits cross, and a
+6 ns read of a carry fell 0.2 to 1.2 MHz short. The old read therefore lost 15 to 19% of every step at the bottom of
+the range, where the steps are largest, so ``code_step`` read low and the carries read in low and high pairs.
+The measurement's own staircase test changed frequency at once, so a measurement that ignored the settle
+passed it. Each code now dwells 28 ns and is read from 22 ns, four of the slowest time constants (5.42 ns,
+1 to 0 at ss_cold), where the shortfall is 0.07 to 0.11 MHz. The model changes frequency with the code at
+once, so its own staircase keeps 12 ns a code. The measurement tests now include staircases that approach
+each code exponentially with a 6 ns time constant. A read 28 ns after the step must find every code, and
+reads 4 and 6 ns after it must fall short by the amount that the lag gives.
+
+@FIGURE_TABLE@
+
+@TIME_TEXT@
 
 Calibration logic and model
 ---------------------------

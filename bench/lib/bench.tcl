@@ -96,7 +96,10 @@ proc ::bench::Finished {id channel deck log} {
     set ::bench::seconds [expr {$::bench::seconds + $seconds}]
     dict unset running $id
     set outcome($id) [list $status $message $deck $log $seconds]
-    Launch
+
+    # Launch from the event loop's idle time, after a waiting bench has had the chance to queue its next
+    # run ahead of the others.
+    after idle ::bench::Launch
 }
 
 # bench::wait ID: wait for a run, and return its log's text and its time in seconds
