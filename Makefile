@@ -81,8 +81,8 @@ design-benches: netlists layout model
 crossings: netlists layout model
 	tclsh bench/crossings.tcl
 
-# datasheet plots from their own runs: dco at each corner, then lo at ss_cold beside the iq mismatch run,
-# never more than three simulations at once
+# datasheet plots from their own runs: dco at each corner in turn with three of its runs at once, then lo
+# at ss_cold beside the iq mismatch run, never more than three simulations at once
 PLOTS := build/plots
 PLOT_SIM := signoff sim signoff/whelo.toml
 
@@ -96,10 +96,10 @@ datasheet-plots: netlists layout model
 	@simulate() { name=$$1; shift; command="$(PLOT_SIM) $$* --out $(PLOTS)/$$name"; \
 	  echo "$$command" | tee $(PLOTS)/$$name.command; start=$$(date +%s); \
 	  $$command > $(PLOTS)/$$name.out 2>&1; echo "$$? $$(( $$(date +%s) - start ))" > $(PLOTS)/$$name.status; }; \
-	  simulate dco_tt dco --corner tt --at vdd=1.8 -j 1 & \
-	  simulate dco_ss_cold dco --corner ss_cold --at vdd=1.62 -j 1 & \
-	  simulate dco_ff_hot dco --corner ff_hot --at vdd=1.98 -j 1 & \
-	  wait; \
+	  export WHELO_JOBS=3; \
+	  simulate dco_tt dco --corner tt --at vdd=1.8 -j 1; \
+	  simulate dco_ss_cold dco --corner ss_cold --at vdd=1.62 -j 1; \
+	  simulate dco_ff_hot dco --corner ff_hot --at vdd=1.98 -j 1; \
 	  simulate lo_ss_cold lo --corner ss_cold -j 1 & \
 	  simulate iq_tt iq --corner tt --samples 20 -j 2 & \
 	  wait
