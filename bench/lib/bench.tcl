@@ -76,20 +76,25 @@ proc ::bench::Launch {} {
         set queue [lassign $queue job]
         lassign $job id deck log
         set folder [file dirname $deck]
-        set channel [open |[list sh -c "cd '$folder' && exec ngspice -b '[file tail $deck]' > '$log' 2>&1"] r]
+
+        # ngspice writes into the pipe, which the bench copies to the log, so the pipe ends only when
+        # ngspice does and closing it never waits on a run that is still going
+        set channel [open |[list sh -c "cd '$folder' && exec ngspice -b '[file tail $deck]' 2>&1"] r]
+        set copy [open $log w]
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list ::bench::Finished $id $channel $deck $log]
-        dict set running $id [list $channel [clock milliseconds]]
+        fileevent $channel readable [list ::bench::Finished $id $channel $copy $deck $log]
+        dict set running $id [list $channel [clock milliseconds] $copy]
     }
 }
 
-proc ::bench::Finished {id channel deck log} {
+proc ::bench::Finished {id channel copy deck log} {
     variable running
     variable outcome
-    read $channel
+    puts -nonewline $copy [read $channel]
     if {![eof $channel]} {
         return
     }
+    close $copy
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     set seconds [expr {([clock milliseconds] - [lindex [dict get $running $id] 1]) / 1000.0}]
@@ -141,11 +146,12 @@ proc ::bench::stop {} {
     variable running
     set queue {}
     dict for {id entry} $running {
-        set channel [lindex $entry 0]
+        lassign $entry channel began copy
         foreach process [pid $channel] {
             catch {exec kill $process}
         }
         catch {close $channel}
+        catch {close $copy}
     }
     set running [dict create]
 }
