@@ -232,6 +232,104 @@ and the fault is aimed at ``stage_rise``. With the present stage at 32.5 uA the 
 VDD over the three corners against 0.93 to 0.95 for the design (``stage_dc``, commit ba7ff34), so the stall
 is milder but still fails the row's 0.75 at every corner.
 
+**Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with 15
+ns a code and a 20 ps step took 24 minutes at tt. Every bench on the extracted core limits its step to 30 ps,
+which moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns,
+``push`` reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the
+lag read over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to
+100 ps, since the ring runs for only 90 ns before the long PD spell. ``dco`` now spends twice its former time
+on the transistors (next note), so it runs its codes as four staircases of 32 codes, each from its own PD
+release and in its own folder, which ngspice runs side by side. The bench keeps up to five runs going at once
+(``WHELO_JOBS`` sets another count), and a run that fails stops the others.
+
+**Code steps read before the ring had settled.** ``dco`` held each code for 12 ns and read it from 6 ns on.
+The design bench ``code_settle`` (``bench/design.toml``) steps the code from 0 to 1 and back, from 63 to 64
+and back and from 126 to 127 and back, 60 ns a step, and fits a time constant to the cycle-by-cycle frequency
+from 3 ns after each single-bit step. The table gives those time constants and how far a 6 ns read falls
+short of the frequency over the last 20 ns of the step, for the steps at code 0 (``signoff sim
+bench/design.toml code_settle`` of commit 0825098).
+
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+Corner   LSB step    0 to 1 (ns)  1 to 0 (ns)  126 to 127     127 to 126     Short at 6    Short at 22
+         at code 0                             (ns)           (ns)           ns (MHz)      ns (MHz)
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+tt       8.21 MHz    4.86         5.03         3.23           3.09           1.28, 1.19    0.08, 0.09
+ss_cold  6.38 MHz    5.36         5.42         4.03           2.76           1.19, 1.19    0.07, 0.10
+ff_hot   9.58 MHz    5.07         5.09         2.51           3.54           1.46, 1.56    0.11, 0.08
+=======  ==========  ===========  ===========  =============  =============  ============  =============
+
+A carry moves most of the way within 3 ns, after a first cycle some 30 MHz slow while the bits cross, and a 6
+ns read of a carry fell 0.2 to 1.2 MHz short. The old read therefore lost 15 to 19% of every step at the
+bottom of the range, where the steps are largest, so ``code_step`` read low and the carries read in low and
+high pairs. The measurement's own staircase test changed frequency at once, so a measurement that ignored the
+settle passed it. Each code now dwells 28 ns and is read from 22 ns, four of the slowest time constants (5.42
+ns, 1 to 0 at ss_cold), where the shortfall is 0.07 to 0.11 MHz. The model changes frequency with the code at
+once, so its own staircase keeps 12 ns a code. The measurement tests now include staircases that approach each
+code exponentially with a 6 ns time constant. A read 28 ns after the step must find every code, and reads 4
+and 6 ns after it must fall short by the amount that the lag gives.
+
+The figures of ``dco`` before and after, each as before, after. Before, tt comes from ``signoff sim`` of
+commit df80a58. ss_cold and ff_hot come from the ``.ci/run`` of commit 4aa9595, except the model's agreement
+and its code, which come from the ``dco`` runs of commit 913638f (README, Model), and the codes of the largest
+steps, from the ``.ci/run`` of commit 3a27248, whose steps are the same. After, every corner comes from
+``signoff sim`` at the corner's own supply, of commit 9ae4b56 at tt, 23133ee at ss_cold and 0825098 at ff_hot,
+whose benches differ from 9ae4b56 only in how the runs are scheduled.
+
+=======  ================  ==================  ======================  ===========================
+Corner   f_code0_mhz       f_code127_mhz       max_step_mhz (code)     model_error_pct (code)
+=======  ================  ==================  ======================  ===========================
+tt       722.30, 722.29    1314.20, 1314.33    8.12 (2), 8.14 (0)      0.21 (2), 0.071 (49)
+ss_cold  626.13, 626.12    1008.5, 1008.66     6.35 (3), 6.34 (1)      0.16 (2), 0.054 (28)
+ff_hot   773.47, 773.50    1527.7, 1527.97     9.43 (8), 9.46 (0)      0.34 (92), 0.21 (90)
+=======  ================  ==================  ======================  ===========================
+
+The largest step now lies at the bottom of the range (0 to 1 at tt and ff_hot, 1 to 2 at ss_cold), where
+``code_settle`` finds the largest single-bit steps, and the model's largest difference from the transistors
+fell to between 0.054% (ss_cold) and 0.21% (ff_hot). Code 0 and code 127 moved by less than 0.02%. Code 0 is
+held from PD release in both benches, and the steps at the top of the range are small (2.1 MHz at tt) and
+settle sooner, so the 0.5 to 0.6% by which code 127 read below the settled figure of ``lo`` (review finding
+R24) does not come from the read's timing. Its cause was not traced.
+
+**Run time of dco.** Both tt runs in the table below shared the 8 cores with six to eleven other
+simulations, which made them about 1.8 times slower than on an idle machine (the old transistor sweep took
+902 s at commit 913638f with three runs at once, and 1650 s here). The CPU time is the user and system time
+of ``signoff sim`` and every process below it. The after run kept two ngspice runs at once
+(``WHELO_JOBS=2``) beside another corner's run.
+
+==================  ===========================  ==========================================
+tt                  Before, commit df80a58       After, commit 9ae4b56
+==================  ===========================  ==========================================
+CPU time            24.2 min                     50.7 min
+Block runs          178 s                        139 s
+Transistors         1650 s, one run              808, 785, 748 and 748 s, four runs
+Model               83 s                         63 s
+Wall time           32.1 min                     29.2 min, two runs at once
+==================  ===========================  ==========================================
+
+The CPU time is 2.1 times the old one. With the default of five runs at once the wall time is set by the
+longest staircase, 13.5 minutes under the same load and about 7.5 minutes on an idle machine by the factor
+above. That idle figure is an estimate, and no run on an idle machine was made. At ss_cold the bench of commit
+23133ee, with three runs at once, took 48.4 minutes of CPU time and 26.8 minutes of wall time. At ff_hot the
+bench of commit 0825098, with two runs at once beside other work on the machine, took 47.9 and 24.3 minutes.
+Its longest staircase took 12.0 minutes, so five runs at once would have finished in about 13 minutes under
+that load.
+
+**The time step pulls the ring at some codes.** The worst codes of ``model_agreement`` are codes whose ring
+period lies close to a whole number of the 30 ps step limit. At ff_hot codes 90 and 91 both read 1388.88 MHz,
+a period of exactly 24 steps, so the step from 90 to 91 reads 0.004 MHz and the model differs by 0.21% at code
+90. Code 32 at ff_hot (32.0 steps, 0.20%) and codes 48 and 49 at tt (32.0 and 31.9 steps, 0.06 and 0.07%) come
+next (``dco``, commits 0825098 and 9ae4b56). In the earlier ff_hot run (``.ci/run`` of commit 3a27248) codes
+91 and 92 read 1389.18 and 1390.23 MHz, within 0.1% of 24 steps, which is the 4 MHz dip at code 92 that the
+README's Model section notes. The rows keep a wide margin, so the step limit stays at 30 ps, and a smaller or
+incommensurate limit was not tried.
+
+**A finished run waited on an earlier one.** The first parallel bench let ngspice write its log itself, so the
+pipe to the bench closed as soon as a run began, and the bench then sat in the pipe's close until that run
+ended. A run that finished meanwhile went unseen, and no further run was launched (``dco`` at ss_cold, commit
+23133ee, where the model's wake run waited some 12 minutes for the last staircase, and the tt run of commit
+9ae4b56). ngspice now writes into the pipe, which the bench copies to the log, so the pipe ends with the run.
+The figures do not depend on this, only the times.
+
 Layout
 ------
 
@@ -316,45 +414,6 @@ fails.
 of a mismatch trial at ff_hot stayed in ngspice's transient operating point for ever. The bench now sets only
 the ring nodes, the filter node and the hold logic's own running node, and lets the hold lines follow.
 
-**Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with
-15 ns a code and a 20 ps step took 24 minutes at tt. Every bench on the extracted core limits its step to
-30 ps, which moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns,
-``push`` reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the
-lag read over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to
-100 ps, since the ring runs for only 90 ns before the long PD spell. ``dco`` now spends twice its former time
-on the transistors (next note), so it runs its codes as four staircases of 32 codes, each from its own PD
-release and in its own folder, which ngspice runs side by side. The bench keeps up to five runs going at
-once (``WHELO_JOBS`` sets another count), and a run that fails stops the others.
-
-**Code steps read before the ring had settled.** ``dco`` held each code for 12 ns and read it from 6 ns on.
-The design bench ``code_settle`` (``bench/design.toml``) steps the code from 0 to 1 and back, from 63 to 64
-and back and from 126 to 127 and back, 60 ns a step, and fits a time constant to the cycle-by-cycle frequency
-from 3 ns after each single-bit step. The table gives those time constants and how far a 6 ns read falls
-short of the frequency over the last 20 ns of the step, for the steps at code 0.
-
-=======  ==========  ===========  ===========  =============  =============  ============  =============
-Corner   LSB step    0 to 1 (ns)  1 to 0 (ns)  126 to 127     127 to 126     Short at 6    Short at 22
-         at code 0                             (ns)           (ns)           ns (MHz)      ns (MHz)
-=======  ==========  ===========  ===========  =============  =============  ============  =============
-tt       8.21 MHz    4.86         5.03         3.23           3.09           1.28, 1.19    0.08, 0.09
-ss_cold  6.38 MHz    5.36         5.42         4.03           2.76           1.19, 1.19    0.07, 0.10
-ff_hot   9.58 MHz    5.07         5.09         2.51           3.54           1.46, 1.56    0.11, 0.08
-=======  ==========  ===========  ===========  =============  =============  ============  =============
-
-A carry moves most of the way within 3 ns, after a first cycle some 30 MHz slow while the bits cross, and a
-6 ns read of a carry fell 0.2 to 1.2 MHz short. The old read therefore lost 15 to 19% of every step at the bottom of
-the range, where the steps are largest, so ``code_step`` read low and the carries read in low and high pairs.
-The measurement's own staircase test changed frequency at once, so a measurement that ignored the settle
-passed it. Each code now dwells 28 ns and is read from 22 ns, four of the slowest time constants (5.42 ns,
-1 to 0 at ss_cold), where the shortfall is 0.07 to 0.11 MHz. The model changes frequency with the code at
-once, so its own staircase keeps 12 ns a code. The measurement tests now include staircases that approach
-each code exponentially with a 6 ns time constant. A read 28 ns after the step must find every code, and
-reads 4 and 6 ns after it must fall short by the amount that the lag gives.
-
-@FIGURE_TABLE@
-
-@TIME_TEXT@
-
 Calibration logic and model
 ---------------------------
 
@@ -389,10 +448,11 @@ ITAIL diode (``whelo_core_bias``) alone, as in ``dac_dc``.
 held by the start-up guard for more than 55 ns, longer than the run waited. The run now wakes the ring at its
 highest current and steps down, and the ring runs down to 24 uA that way.
 
-**Settling after a current step.** The ring follows a step of current with a time constant of 5 to 7 ns, and
-a 20 ns dwell read about 0.3% high. Each step of the f(I) run now dwells 36 ns and is read over its last 8 ns.
-The same lag is why the model reads 0.16 to 0.25% above the 128-code transistor sweep at the lowest codes,
-where that sweep changes the code every 12 ns.
+**Settling after a current step.** In the f(I) run the ring follows a step of the mirror's current with a
+time constant of 5 to 7 ns, and a 20 ns dwell read about 0.3% high. Each step of the f(I) run now dwells 36 ns
+and is read over its last 8 ns. The 128-code transistor sweep had the same lag after each code step, and the
+model read 0.16 to 0.25% above it at the lowest codes. That sweep now reads every code 22 ns after its step
+(Benches), and the model agrees with it within 0.054 to 0.21%.
 
 **Interpolation of f(I).** Monotonic cubic slopes taken as harmonic means gave 0.5% between the points. The
 slopes are now those of the parabola through each point and its neighbours, limited as Fritsch and Carlson

@@ -60,7 +60,8 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
    * - R7
      - The 128-code sweep of the whole macro would not fit CI.
      - serious
-     - ``dco`` simulates bias, DAC and core only, 12 ns a code, saving LOIP and LOIN.
+     - ``dco`` simulates bias, DAC and core only, saving LOIP and LOIN, 28 ns a code in four runs side by
+       side.
      - The CI run time recorded in the README.
    * - R8
      - The SAR's last window recounted a code, so RANGE_ERROR was never set and code 128 wrapped to 0.

@@ -432,7 +432,7 @@ def main():
         *[f"command: {simulation.command}" for simulation, _ in dco],
         *[f"run folder: {show(folder)}" for _, folder in dco],
         f"netlists: {dco[0][0].netlists}",
-        "each corner at its own supply; the curves are the transistor sweep of the dco bench, 12 ns a code",
+        "each corner at its own supply; the curves are the transistor sweep of the dco bench, 28 ns a code read from 22 ns",
         *dco_lines.values(),
     ])
     caption("iq_histogram", [
@@ -479,7 +479,7 @@ def main():
         "the rows not met were " + (", ".join(unmet) if unmet else "none") + ".",
         "",
         "## LO frequency against code", "",
-        "Transistor sweep of the `dco` bench (bias, DAC and the extracted core, 12 ns a code).", "",
+        "Transistor sweep of the `dco` bench (bias, DAC and the extracted core, 28 ns a code read from 22 ns).", "",
         "| Corner | Conditions | Code 0 (MHz) | Code 127 (MHz) | Largest step (MHz) | Step at code | Code nearest 1.00 GHz | its frequency (MHz) |",
         "|---|---|---|---|---|---|---|---|",
         *[f"| {row[0]} | {row[1]} | {row[2]:.1f} | {row[3]:.1f} | {row[4]:.1f} | {row[5]} to {row[5] + 1} | {row[6]} | {row[7]:.1f} |"

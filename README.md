@@ -72,9 +72,11 @@ integrated with `idt` and stops in PD. LOIP, LOIN, LOQP and LOQN (Q lags I by 90
 phase over 16) are smooth functions of the phase, driven rail to rail through 200 ohm. `make model`
 compiles it into `build/model/whelo_dco.osdi`, which `signoff/whelo.toml` loads into every simulation.
 
-The `dco` bench measures the parameters at its own corner (`bench/lib/dco_model.tcl`) before it sweeps the
-128 codes, first on transistors as before and then on the model with the same stimulus. Its run folder
-keeps both sweeps in `dco_codes.csv` and the parameters in `model.params`.
+The `dco` bench measures the parameters at its own corner (`bench/lib/dco_model.tcl`) while it sweeps the
+128 codes on transistors, and then sweeps them on the model. The transistors hold each code for 28 ns and are
+read from 22 ns, four time constants of the ring's slowest settling after a code step, in four runs of 32
+codes side by side. The model follows a code at once and keeps 12 ns a code. Its run folder keeps both sweeps
+in `dco_codes.csv` and the parameters in `model.params`.
 
 | Parameters | Block run |
 |---|---|
@@ -83,8 +85,8 @@ keeps both sweeps in `dco_codes.csv` and the parameters in `model.params`.
 | `i1` to `i6`, `f1` to `f6` | drawn core fed by a kit PMOS mirror at six currents from 0.9 times code 0's current to 1.05 times code 127's, stepped down from the highest |
 
 The results below come from `signoff sim signoff/whelo.toml dco --corner X --at vdd=Y` of commit 913638f,
-with up to three runs at once on this machine's shared 8 cores. The transistor figures are those of the
-results table above.
+with up to three runs at once on this machine's shared 8 cores, when the transistor sweep still read each
+code 6 ns after its step. The transistor figures are those of the results table above.
 
 | Corner | model_error_pct | at code | model, code 0 to 127 (MHz) | block runs (s) | transistor sweep (s) | model sweep (s) |
 |---|---|---|---|---|---|---|
@@ -94,10 +96,10 @@ results table above.
 | ff_hot | 0.34 | 92 | 774.0 to 1528.5 | 79 | 905 | 53 |
 | ff_hot at 1.62 V | 0.20 | 32 | 771.9 to 1286.4 | 70 | 881 | 58 |
 
-The model reads 0.16 to 0.25% high at the lowest codes. The sweep changes the code every 12 ns, and the ring
-follows a change of current with a time constant of 5 to 7 ns (cycle periods after the steps of the bench's
-ring run at tt), so the transistors there lag their settled frequency, which is what the model gives. At ff_hot the worst code (92) is a transistor reading 4 MHz
-below both of its neighbours' trend, and the other codes agree within 0.25%.
+The model read 0.16 to 0.25% high at the lowest codes, because that sweep changed the code every 12 ns and
+the transistors had not reached their settled frequency, which is what the model gives. At ff_hot the worst
+code (92) was a transistor reading 4 MHz below both of its neighbours' trend. With each code read 22 ns after
+its step, the model agrees within 0.054% at ss_cold to 0.21% at ff_hot (design notes, Benches).
 
 ## Set-up
 
@@ -116,8 +118,8 @@ the image lacks, so install it once with `python3 -m pip install --user matplotl
 Other targets: `make model` compiles the Verilog-A model, `make layout` draws the core into `build/layout`, `make plot` draws its picture
 (`doc/whelo_core_layout.png`, with the Python of `$PYTHON_EXE`, which has the klayout module), and `make
 crossings` runs each block's shortest bench at the supply, temperature and passive crossings and writes
-`runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners, `iq` with 20 mismatch samples
-at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
+`runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners one after another with three of
+its runs at once, then `iq` with 20 mismatch samples at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
 `doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`. It took 36.5 minutes at
 commit fdc20e3 with other work on the machine, and about 55 minutes at commit cc94aaa beside a `.ci/run`.
 
