@@ -1,4 +1,4 @@
-* core_lag: I/Q lag of the drawn core alone at its 1.00 GHz current at typical, LO loads on every phase
+* core_lag: I/Q lag of the drawn core alone near its 1.00 GHz current at typical, LO loads on every phase
 .include bench/fixtures.spice
 
 .param itail=52u

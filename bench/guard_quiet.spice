@@ -4,7 +4,7 @@
 
 * At ff_hot the filter peaked at 0.013 VDD at code 0's 32.5 uA against 0.003 VDD at code 127's
 * 96 uA (nominal devices), so the samples run at the bottom of the range.
-.param itail=32.5u
+.param itail=31.25u
 vdd VDD 0 {vdd}
 vbench vbench 0 {vdd}
 vpdin pdin 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
