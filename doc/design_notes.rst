@@ -432,8 +432,7 @@ release of the bias detector and the guard while the supply rises slowly (see Co
 df80a58 the lags compare as follows, each pair giving the old bench and then the new one (CPU time of
 ``signoff sim``, user and system, with other simulations sharing the machine):
 
-=======  ==================  ==================  ========================  =================
-
+=======  ==================  ==================  ========================  ========================
 Corner   Fast lag (deg)      Slow lag (deg)      CPU, ``startup_ramps``    CPU, fast and slow bench
 =======  ==================  ==================  ========================  ========================
 tt       89.8715, 89.8727    89.8715, 89.8727    1059 s                    170 s, 609 s
@@ -457,7 +456,7 @@ tt       89.8667 deg, 136 s              89.8748 deg, 602 s
 ss_cold  89.8754 deg, 121 s              89.8751 deg, 515 s
 ff_hot   89.8695 deg, 147 s              89.8691 deg, 580 s
 =======  ==============================  ==============================
-=======
+
 **Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with 15
 ns a code and a 20 ps step took 24 minutes at tt. Every bench on the extracted core limits its step to 30 ps,
 which moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns,
@@ -669,8 +668,7 @@ from the source's imaginary current and averaged over nine DC levels from 0 to V
 overlap and junction capacitance, but not the Miller doubling of the gate-drain overlaps. The scratch deck
 is not kept. Before (extracted netlist of ``core_ring`` at tt, commit df80a58):
 
-==================  =======  =====  ========  ==
-
+==================  =======  =====  ========  =========
 Ring node           Devices  Wire   Coupling  Effective
 ==================  =======  =====  ========  =========
 stage1_p, stage3_p  21.9 fF  12.3   2.94      40.1 fF
@@ -726,7 +724,6 @@ The 10 um PMOS switches add 4.5 fF of devices and 1 fF of wire to every node, so
 more than before, and stages 2 and 4 less. Before the switches grew (commit 45057ff) the effective loads
 were 38.9 and 39.8 fF on stages 1 and 3 and 34.5 to 35.9 fF on stages 2 and 4.
 
-=======
 Calibration logic and model
 ---------------------------
 

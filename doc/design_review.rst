@@ -159,9 +159,8 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - minor
      - Mirror ratio 8, heads and tails resized for the drawn floorplan, the guard's load moved off the ring
        nodes, and the DAC's offset cut to 32.5 uA so that code 0 stays below 0.80 GHz at ff_hot.
-     - ``bottom_code_budget`` and ``top_code_budget`` on the extracted core. The top budget is still missed at
-       ss_cold, where the drawn ring stops rising at about 1.04 GHz; it is listed in ``signoff/pending``
-       with its three layouts (design notes, Layout).
+     - ``bottom_code_budget`` and ``top_code_budget`` on the extracted core. The top budget was missed at
+       ss_cold by the first three layouts, and the leaner ring of R22 meets it (design notes, Layout).
    * - R18
      - ``dac_dc`` loaded the DAC with a stand-in 4/1 diode, not the core's 3.6/0.25 one.
      - minor
@@ -172,6 +171,62 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - minor
      - None in the circuit. The duty cycle is to be stated in the datasheet.
      - Not built yet (the datasheet is listed in ``signoff/pending``).
+   * - R20
+     - Code 127 reads 1008.5 MHz at ss_cold on nominal devices, and 3 of 20 mismatch samples of another draw
+       stay below 1.00 GHz, so the calibration ends in RANGE_ERROR on about one slow die in seven.
+     - serious
+     - The leaner ring of R22, with the 1.10 GHz budget at code 127 kept.
+     - ``range_top_mismatch`` (every one of 20 samples at code 127 and ss_cold at least 1.00 GHz) and
+       ``range_top_3sigma`` (their mean less 3 sigma) from the ``range_end`` bench, and ``top_code_budget``.
+   * - R21
+     - The extracted core is the same netlist at every corner, so no run sees the kit's wiring spread, while
+       each femtofarad on a ring node costs about 4% of frequency.
+     - serious
+     - The ``wiring`` bench scales every extracted capacitor of the core by the kit's largest ratio of
+       maximum to nominal wiring capacitance (1.212) or smallest of minimum to nominal (0.834), read from the
+       kit's OpenRCX rules. The datasheet says what the corners vary.
+     - ``range_top_wiring`` (code 127 at ss_cold with the maximum wiring); ``make wiring`` records code 0 and
+       its first step at ff_hot with the minimum in ``runs/wiring.txt``.
+   * - R22
+     - The core draws 1.88 mA at its 1.00 GHz current against 1.4 mA and the top of the range stops near
+       1.04 GHz at ss_cold, both from switched capacitance: dummy buffers on stages 2 and 4, and the two
+       tracks of each stage 1 um apart.
+     - serious
+     - Capacitance budget of every ring node, dummies removed, tracks 1.8 um apart, 10 um PMOS switches (design
+       notes, Layout and Core).
+     - ``top_code_budget``, ``active_power_budget`` (3.4 mW at tt), ``core_lag``, ``lo_quadrature`` and
+       ``iq_mean``. The core current budget is held by ``core_ring`` of the design benches, and is listed in
+       ``signoff/pending`` while it is missed.
+   * - R23
+     - The frequency at the 1.00 GHz code spreads by 3.2 to 4.5% under mismatch, mostly from the bias's
+       nbias mirror in weak inversion and the core's single-finger reference devices.
+     - moderate
+     - nbias mirror in strong inversion in 1.5 x 3.5 um fingers with a common-gate IREF input, and the core's
+       ITAIL diode, head copy and tails in 3.6 x 0.35 um fingers.
+     - ``itail_spread`` (ITAIL at code 0 over 20 samples, at most 2.5% sigma over mean) and
+       ``frequency_spread`` (the LO over the 20 ``iq`` samples, at most 2.5%).
+   * - R24
+     - ``dco`` read each code 6 ns after its step while the ring settles with a time constant of about 5 ns,
+       and the measurement's staircase test stepped its frequency at once, so the steps were read short.
+     - serious
+     - ``dco`` reads each code from 22 ns, four time constants of the slowest step (``code_settle`` of the
+       design benches), in four runs side by side.
+     - ``code_step``, ``model_agreement``, and the measurement tests with an exponential staircase, which
+       fail when the read starts too early.
+   * - R25
+     - The guard's filter stayed quiet while running on nominal devices only, and a trial on the schematic
+       core with 10 samples reached 0.214 VDD.
+     - moderate
+     - None in the circuit while the row holds.
+     - ``guard_quiet_mismatch`` (``guard_quiet`` bench, drawn core at code 0's current at ff_hot, 20 samples,
+       filter at most 0.3 VDD).
+   * - R30
+     - The I/Q sigma of another draw sits at its 1.1 degree budget at tt, and reaches 1.30 degrees at ss_cold
+       and code 127.
+     - minor
+     - The leaner ring keeps the half-ring rotation, so each stage loads like its twin.
+     - ``iq_error`` and ``iq_sigma`` at tt, and ``iq_error_slow`` (mean plus and minus 3 sigma within 5
+       degrees over the 20 ``range_end`` samples at ss_cold and code 127).
 
 Start-up guard
 --------------
