@@ -3,7 +3,7 @@
 .include cells/whelo.spice
 .include bench/fixtures.spice
 
-.param code=40 delta=0.1
+.param code=32 delta=0.1
 vdd vdd 0 {vdd + delta}
 vbench vbench 0 {vdd + delta}
 vpd pdin 0 pwl(0 {vdd + delta} 10n {vdd + delta} 10.1n 0)
