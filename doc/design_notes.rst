@@ -172,6 +172,12 @@ starts about 160 ns (tt) and 185 ns (ss_cold) after the ramp, some 25 ns later t
 (``startup_ramp_fast`` with a 220 ns run, commit 4c6ef66). PD release is not slowed, because the pin waits at
 VDD in PD.
 
+**Code 0 too fast again with the leaner ring.** The leaner ring of commit 1a74df5 (see Layout) put code 0 at
+809.3 MHz at ff_hot in the whole macro (``range_end``, with the bias of commit df80a58). The offset source is
+now 25 fingers, 31.25 uA, and ``dco`` at ff_hot gives 769.7 MHz at code 0, 1658.4 MHz at code 127 and a
+largest step of 11.2 MHz (code 6), while code 127 gives 1122.8 MHz at ss_cold (``range_end``), all on commit
+fe2745c. ITAIL at code 0 then reads about 30.2 uA at ss_cold, inside the 29.25 uA floor of ``dac_code0``.
+
 **Trapezoidal ringing on a current meter.** The trapezoidal method made the 0 V meter's current ring by
 0.37 uA, which looked like a 1% tail on ITAIL and lengthened the wake figure. The bias and DAC benches use Gear
 integration.
@@ -460,7 +466,7 @@ ff_hot   89.8695 deg, 147 s              89.8691 deg, 580 s
 **Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with 15
 ns a code and a 20 ps step took 24 minutes at tt. Every bench on the extracted core limits its step to 30 ps,
 which moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns,
-``push`` reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the
+and ``push`` reads 90 to 130 ns (the windows of ``lo`` are under Margin rows). In one ``iq`` sample at tt the
 lag read over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to
 100 ps, since the ring runs for only 90 ns before the long PD spell. ``dco`` now spends twice its former time
 on the transistors (next note), so it runs its codes as four staircases of 32 codes, each from its own PD
@@ -648,13 +654,6 @@ commit 1a74df5), and the row fails.
 **Operating point hung on held hold lines.** With HOLD and HOLDB set by ``.ic`` in ``startup_cm``, one sample
 of a mismatch trial at ff_hot stayed in ngspice's transient operating point for ever. The bench now sets only
 the ring nodes, the filter node and the hold logic's own running node, and lets the hold lines follow.
-
-**Benches on the extracted core are slow.** The extracted core has about 740 capacitors, and ``dco`` with
-15 ns a code and a 20 ps step took 24 minutes at tt. It now dwells 12 ns a code with a 30 ps step, which
-moved the frequency by 0.18% against 20 ps at tt. ``iq`` stops at 110 ns and reads 80 to 110 ns, ``push``
-reads 90 to 130 ns and the code search of ``lo`` reads 80 to 110 ns. In one ``iq`` sample at tt the lag read
-over 50 to 80 ns agreed with a 160 to 220 ns window within 0.002 degree. ``pd`` limits its step to 100 ps,
-since the ring runs for only 90 ns before the long PD spell.
 
 **Capacitance budget of the ring nodes.** Each ring node carries three loads: the transistors on it, the wire
 to every other net, and the coupling to the complementary node of its own stage. The two nodes of a stage
