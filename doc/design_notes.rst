@@ -773,10 +773,11 @@ unless ``ng_nomodcheck`` is set, which signoff sets for its own decks. The comma
 the ring moved by up to 0.26% at a code at ff_hot. ``bench::ngspice`` now sets it for every command bench
 (``lo``, ``dco`` and ``cal``).
 
-**The lo bench timed out under load.** In the ``.ci/run`` of commit cc94aaa, run while ``make datasheet-plots``
-kept three more simulations going on the same 8 cores, ``lo`` at ff_hot had finished its search and its
-wake-up run after 26 minutes and was stopped by the bench's 30-minute limit during its code-127 run. ``lo`` at
-tt took 27.5 minutes in the same run, and ``dco`` 26 minutes in the plot job. Both benches now have 45 minutes.
+**The lo bench timed out under load.** In the ``.ci/run`` of commit cc94aaa, run while ``make
+datasheet-plots`` kept three more simulations going on the same 8 cores, ``lo`` at ff_hot had finished its
+search and its wake-up run after 26 minutes and was stopped by the bench's 30-minute limit during its code-127
+run. ``lo`` at tt took 27.5 minutes in the same run, and ``dco`` 26 minutes in the plot job. Both benches then
+got 45 minutes, and ``dco`` has 40 since its staircases run side by side (Benches).
 
 Margin rows
 -----------
@@ -812,9 +813,3 @@ lag, fire, hold and skew figures, the swing within 0.05% and the filter peak wit
 of ``lo`` now reads from 50 to 80 ns after release in place of 75 to 105 ns, which read code 64 at tt
 0.02% higher (1120.46 against 1120.22 MHz), and its final run reads its late window from 150 to 210 ns
 after release. A 40 ns late window failed at tt, because the wake-up measure needs 50 cycles in it.
-
-**The lo bench timed out under load.** In the ``.ci/run`` of commit cc94aaa, run while ``make
-datasheet-plots`` kept three more simulations going on the same 8 cores, ``lo`` at ff_hot had finished its
-search and its wake-up run after 26 minutes and was stopped by the bench's 30-minute limit during its code-127
-run. ``lo`` at tt took 27.5 minutes in the same run, and ``dco`` 26 minutes in the plot job. Both benches then
-got 45 minutes, and ``dco`` has 40 since its staircases run side by side (Benches).
