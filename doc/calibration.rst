@@ -133,7 +133,7 @@ Flow
 ``bench/flow.tcl`` takes the logic through OpenROAD-flow-scripts on sky130hd with ``flow/config.mk``, in the
 run folder that signoff gives it. The flow times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries together, with a 5% derate early and late. CLK32 is constrained at 31.25 ns. DIV is constrained at
-8.0 ns (125 MHz), about 30% above the fastest DIV there is, code 127 at ff_hot (1.53 GHz over 16). The two
+8.0 ns (125 MHz), about 20% above the fastest DIV there is, code 127 at ff_hot (1.66 GHz over 16). The two
 clocks are asynchronous, and every path between them is bounded to 8.0 ns with no hold check. The script
 prints ``violations`` (routing DRC, antenna, max slew, max capacitance and max fanout), ``setup_slack_ns`` and
 ``hold_slack_ns`` from the flow's final metrics.

@@ -4,7 +4,7 @@ current_design whelo_cal
 # clocks
 create_clock -name clk32 -period 31.25 [get_ports clk32]
 
-# DIV is at most 95.5 MHz (code 127 at ff_hot over 16); 125 MHz leaves about 30% margin
+# DIV is at most 104 MHz (code 127 at ff_hot over 16); 125 MHz leaves about 20% margin
 create_clock -name div -period 8.0 [get_ports div]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

@@ -12,7 +12,7 @@ PD ───────────┴─────────────�
 CODE[6:0] ───────────────────────────┘                              └─► whelo_div16 ─► DIV
 ```
 
-The bias mirror turns the 20 uA bench reference into a PMOS gate line. The 7-bit DAC sources 32.5 uA plus
+The bias mirror turns the 20 uA bench reference into a PMOS gate line. The 7-bit DAC sources 31.25 uA plus
 0.5 uA per code step into the core, whose NMOS diode and PMOS head line starve every inverter of a four-stage
 pseudo-differential ring. Cross-coupled latch inverters hold each stage differential, stages 1 and 3 drive the
 I and Q buffers, and a TSPC divide-by-16 on LOIP feeds the calibration counter. PD cuts every branch and forces

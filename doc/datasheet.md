@@ -17,7 +17,7 @@ CODE[6:0] ◄──────────────────────�
                                                           └─ BUSY, DONE, RANGE_ERROR, ABORTED
 ```
 
-The bias cell turns the 20 uA reference into the DAC's gate line. The DAC sources 32.5 uA plus 0.5 uA per
+The bias cell turns the 20 uA reference into the DAC's gate line. The DAC sources 31.25 uA plus 0.5 uA per
 code step into the core, whose mirrors starve every inverter of the ring. Stages 1 and 3 are 90 degrees
 apart and drive the I and Q buffers. A TSPC divide-by-16 on LOIP clocks the counter of `whelo_cal`. A
 start-up guard in the core holds the ring in its power-down state until its head line is up, and forces it
@@ -111,7 +111,7 @@ around each crossing, which a passive mixer with complementary switches will see
 | Routing and DRC violations | 0 |
 | Self-checking testbench failures, unknown outputs after reset | 0, 0 |
 
-The flow constrains CLK32 at 31.25 ns and DIV at 8.0 ns, about 30% faster than DIV at code 127 at ff_hot.
+The flow constrains CLK32 at 31.25 ns and DIV at 8.0 ns, about 20% faster than DIV at code 127 at ff_hot (1658 MHz over 16, `dco` of commit fe2745c).
 
 ## Calibration
 
