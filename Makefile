@@ -78,13 +78,13 @@ design-benches: netlists layout model
 	  exit $$status; } 2>&1 | tee runs/design_benches.txt; exit $${PIPESTATUS[0]}
 
 # the wiring bench at both ends of the kit's wiring spread, recorded under runs/: code 127 on a slow die with
-# the maximum wiring, and code 0 with its first step on a fast die with the minimum
+# the maximum wiring, and code 0 and the largest step of dco at ff_hot (code 6 to 7) on a fast die with the minimum
 wiring: netlists layout model
 	@mkdir -p runs
 	@{ echo "# signoff sim of the wiring bench, written by make wiring at commit $$(git rev-parse --short HEAD)"; \
 	  status=0; \
 	  signoff sim signoff/whelo.toml wiring --corner ss_cold --at wiring=1 --at code=127 -j 1 --out build/wiring/max || status=1; \
-	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,1 -j 2 --out build/wiring/min || status=1; \
+	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,6,7 -j 3 --out build/wiring/min || status=1; \
 	  exit $$status; } 2>&1 | tee runs/wiring.txt; exit $${PIPESTATUS[0]}
 
 # each block's shortest bench at the supply, temperature and passive crossings, recorded under runs/

@@ -186,7 +186,7 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
        maximum to nominal wiring capacitance (1.212) or smallest of minimum to nominal (0.834), read from the
        kit's OpenRCX rules. The datasheet says what the corners vary.
      - ``range_top_wiring`` (code 127 at ss_cold with the maximum wiring); ``make wiring`` records code 0 and
-       its first step at ff_hot with the minimum in ``runs/wiring.txt``.
+       the largest step at ff_hot with the minimum in ``runs/wiring.txt``.
    * - R22
      - The core draws 1.88 mA at its 1.00 GHz current against 1.4 mA and the top of the range stops near
        1.04 GHz at ss_cold, both from switched capacitance: dummy buffers on stages 2 and 4, and the two
