@@ -43,21 +43,21 @@ save i(vmeter)
 tran 0.1n 2.2u 0 1n
 let itail = i(vmeter)*1e6
 
-* last 50 ns of each code
-meas tran itail0_ua avg itail from=350n to=400n
-meas tran itail1_ua avg itail from=550n to=600n
-meas tran itail15_ua avg itail from=750n to=800n
-meas tran itail16_ua avg itail from=950n to=1000n
-meas tran itail31_ua avg itail from=1150n to=1200n
-meas tran itail32_ua avg itail from=1350n to=1400n
-meas tran itail63_ua avg itail from=1550n to=1600n
-meas tran itail64_ua avg itail from=1750n to=1800n
-meas tran itail126_ua avg itail from=1950n to=2000n
-meas tran itail127_ua avg itail from=2150n to=2200n
+* last 50 ns of each code, printed once each by the echo lines below
+meas tran itail0 avg itail from=350n to=400n
+meas tran itail1 avg itail from=550n to=600n
+meas tran itail15 avg itail from=750n to=800n
+meas tran itail16 avg itail from=950n to=1000n
+meas tran itail31 avg itail from=1150n to=1200n
+meas tran itail32 avg itail from=1350n to=1400n
+meas tran itail63 avg itail from=1550n to=1600n
+meas tran itail64 avg itail from=1750n to=1800n
+meas tran itail126 avg itail from=1950n to=2000n
+meas tran itail127 avg itail from=2150n to=2200n
 
-let step_low = itail1_ua - itail0_ua
-let step_msb = itail64_ua - itail63_ua
-let step_high = itail127_ua - itail126_ua
+let step_low = itail1 - itail0
+let step_msb = itail64 - itail63
+let step_high = itail127 - itail126
 let steps = vector(3)
 let steps[0] = step_low
 let steps[1] = step_msb
@@ -66,21 +66,21 @@ let step_max = vecmax(steps)
 let step_min = vecmin(steps)
 
 * carries in LSB, where the LSB is this run's own end-point slope (I127 - I0) / 127
-let lsb = (itail127_ua - itail0_ua) / 127
-let carry15 = (itail16_ua - itail15_ua) / lsb
-let carry31 = (itail32_ua - itail31_ua) / lsb
-let carry63 = (itail64_ua - itail63_ua) / lsb
+let lsb = (itail127 - itail0) / 127
+let carry15 = (itail16 - itail15) / lsb
+let carry31 = (itail32 - itail31) / lsb
+let carry63 = (itail64 - itail63) / lsb
 
-echo "itail0_ua = $&itail0_ua"
-echo "itail1_ua = $&itail1_ua"
-echo "itail15_ua = $&itail15_ua"
-echo "itail16_ua = $&itail16_ua"
-echo "itail31_ua = $&itail31_ua"
-echo "itail32_ua = $&itail32_ua"
-echo "itail63_ua = $&itail63_ua"
-echo "itail64_ua = $&itail64_ua"
-echo "itail126_ua = $&itail126_ua"
-echo "itail127_ua = $&itail127_ua"
+echo "itail0_ua = $&itail0"
+echo "itail1_ua = $&itail1"
+echo "itail15_ua = $&itail15"
+echo "itail16_ua = $&itail16"
+echo "itail31_ua = $&itail31"
+echo "itail32_ua = $&itail32"
+echo "itail63_ua = $&itail63"
+echo "itail64_ua = $&itail64"
+echo "itail126_ua = $&itail126"
+echo "itail127_ua = $&itail127"
 echo "step_max_ua = $&step_max"
 echo "step_min_ua = $&step_min"
 echo "lsb_ua = $&lsb"
