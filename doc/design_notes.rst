@@ -813,3 +813,13 @@ lag, fire, hold and skew figures, the swing within 0.05% and the filter peak wit
 of ``lo`` now reads from 50 to 80 ns after release in place of 75 to 105 ns, which read code 64 at tt
 0.02% higher (1120.46 against 1120.22 MHz), and its final run reads its late window from 150 to 210 ns
 after release. A 40 ns late window failed at tt, because the wake-up measure needs 50 cycles in it.
+
+**The margin rows on the leaner ring.** With the leaner ring, the strong-inversion bias and the 31.25 uA
+offset (``signoff sim`` of ``range_end``, ``iq``, ``guard_quiet`` and ``dac_dc`` on commit aa082d3, sign-off
+draw), code 127 at ss_cold reads 1096.7 to 1136.7 MHz over the 20 samples (sigma 8.9 MHz), so the mean less
+3 sigma is 1095.2 MHz. The LO at tt and code 32 spreads by 2.39% (sigma 23.8 MHz), against 3.2% at code 40
+before, and ITAIL at code 0 by 1.89%. The guard's filter peaked at 0.055 VDD in the worst of the 20 samples
+at ff_hot. The I/Q error at ss_cold and code 127 has a mean of 0.29 and a sigma of 1.58 degrees, so its mean
+plus 3 sigma is 5.03 degrees and ``iq_error_slow`` is missed. At tt the same ring gives a sigma of 0.96 degree.
+At the top of the range on a slow die the stage delay is set by the switches more than by the starved
+current, and which devices set the spread there has not been traced yet.
