@@ -82,6 +82,9 @@ design-benches: netlists layout model
 wiring: netlists layout model
 	@mkdir -p runs
 	@{ echo "# signoff sim of the wiring bench, written by make wiring at commit $$(git rev-parse --short HEAD)"; \
+	  echo "# Each run is judged against range_top_wiring, which is written for code 127 at ss_cold, so the"; \
+	  echo "# ff_hot runs at codes 0, 6 and 7 read as missed there; their bounds are range_low, code_step"; \
+	  echo "# and bottom_code_budget (code 0 at most 800 MHz)."; \
 	  status=0; \
 	  signoff sim signoff/whelo.toml wiring --corner ss_cold --at wiring=1 --at code=127 -j 1 --out build/wiring/max || status=1; \
 	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,6,7 -j 3 --out build/wiring/min || status=1; \

@@ -23,8 +23,8 @@ schematics.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/whelo.toml` of commit 4aa9595, run by `.ci/run` in a clean
-clone on 2026-12-21 (64.6 minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
+Every figure below comes from `signoff run signoff/whelo.toml` of commit 6aaf2de, run by `.ci/run` in a clean
+clone on 2026-12-21 (@CITIME@ minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
 buffers) is extracted from its Magic layout with capacitance only, and the bias, the DAC and the divider are
 schematics. The model rows run the Verilog-A model with the parameters that its block runs measured at the
 same corner. The whole table is in `runs/signoff_table.md`, and the datasheet (`doc/datasheet.md`) gives the
@@ -32,35 +32,42 @@ same figures for an integrator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 999.3 (code 40) | 999.8 (code 117) | 1000.5 (code 26) | met |
-| active_power (mW) | at most 4 | 3.94 | | | met |
+| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 1000.5 (code 32) | 1000.3 (code 70) | 995.8 (code 22) | met |
+| active_power (mW) | at most 4 | 3.53 | | | met |
 | pd_current (uA) | at most 2 | | | 0.025 | met |
-| wake: PD release to within 1% (ns) | at most 150 | 38.8 | 40.3 | 41.2 | met |
-| range_low: lowest frequency, code 0 (MHz) | at most 1000 | 722.3 | 626.1 | 773.5 | met |
-| range_high: highest frequency, code 127 (MHz) | at least 1000 | 1314.2 | 1008.5 | 1527.7 | met |
-| code_step: largest adjacent step (MHz) | at most 15 | 8.1 | 6.3 | 9.4 | met |
-| iq_error: I/Q phase, 3 sigma of 20 seeds (deg) | -5 to 5 | -2.42 to 2.09 | | | met |
-| startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.87 | 89.87 | 89.87 | met |
-| cal_error: residual after calibration, model (MHz) | at most 20 | 2.71 (code 41) | 0.91 (code 120) | 1.33 (code 26) | met |
-| model_agreement: model against transistors over the codes (%) | at most 2 | 0.21 | 0.16 | 0.34 | met |
+| wake: PD release to within 1% (ns) | at most 150 | 41.2 | 42.7 | 47.2 | met |
+| range_low: lowest frequency, code 0 (MHz) | at most 1000 | 740.6 | 647.9 | 769.7 | met |
+| range_high: highest frequency, code 127 (MHz) | at least 1000 | 1431.6 | 1118.8 | 1658.4 | met |
+| code_step: largest adjacent step (MHz) | at most 15 | 9.1 | 7.3 | 11.2 | met |
+| iq_error: I/Q phase, 3 sigma of 20 seeds (deg) | -5 to 5 | -2.63 to 3.12 | | | met |
+| startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.89 | 89.90 | 89.89 | met |
+| cal_error: residual after calibration, model (MHz) | at most 20 | 1.08 (code 32) | 0.72 (code 71) | 3.51 (code 23) | met |
+| model_agreement: model against transistors over the codes (%) | at most 2 | 0.17 | 0.09 | 0.27 | met |
 | logic_bench: failed checks | 0 | 0 | | | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (ns) | at least 0 | 1.025, 0.195 | | | met |
-| wake_stretch (ns, stretch) | at most 80 | 38.8 | 40.3 | 41.2 | met |
-| pushing at code 40 (MHz per 100 mV, stretch) | at most 20 | 28.9 | | | missed |
+| wake_stretch (ns, stretch) | at most 80 | 41.2 | 42.7 | 47.2 | met |
+| pushing at code 32 (MHz per 100 mV, stretch) | at most 20 | 22.6 | | | missed |
 
-The project's own rows are met in the same run, except `top_code_budget`: code 127 reaches 1008.5 MHz at
-ss_cold against the 1.10 GHz budget, which three layouts did not reach (design notes, Layout). Code 0 stays
-at 773.5 MHz at ff_hot, inside its 0.80 GHz budget. The guard restarts the ring from both stuck states at
-codes 0 and 127 at every corner. The four planted faults of this configuration are caught:
-`latch_shares_main_pair` by `stage_rise`, `common_mode_tied_low` by `startup_stuck_swing`,
-`cal_window_short` (every window one CLK32 cycle short) by `logic_bench`, and `dac_offset_double` (the DAC's
-offset source at twice its width) by `cal_error`, because code 0 then runs at 1259 MHz at ff_hot and the
-calibration ends in RANGE_ERROR. In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS, covers
-11307 um2, and its planted fault `crossover_outside` is caught by `core_lag`.
+The project's rows on the margin behind the binding rows, from the same run:
 
-Note that active power is 3.94 mW against 4 mW at tt, and `range_high` has 0.85% to spare at ss_cold.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| top_code_budget: code 127 at every corner (MHz) | at least 1100 | 1118.8 at ss_cold | met |
+| bottom_code_budget: code 0 at every corner (MHz) | at most 800 | 769.7 at ff_hot | met |
+| range_top_mismatch: code 127 at ss_cold, 20 seeds (MHz) | at least 1000 each | 1096.7 to 1136.7 | met |
+| range_top_3sigma: the same, mean less 3 sigma (MHz) | at least 1000 | 1095.2 | met |
+| range_top_wiring: code 127 at ss_cold, maximum wiring (MHz) | at least 1000 | 1037.5 | met |
+| iq_error_slow: I/Q at ss_cold and code 127, 20 seeds (deg) | -5 to 5 | -4.45 to 5.03 | missed, pending |
+| frequency_spread: LO at code 32 at tt, 20 seeds | at most 2.5% | 2.39% | met |
+| itail_spread: ITAIL at code 0 at tt, 20 seeds | at most 2.5% | 1.89% | met |
+| guard_quiet_mismatch: filter peak at ff_hot, 20 seeds (VDD) | at most 0.3 | 0.055 | met |
+| active_power_budget: active power at tt (mW) | at most 3.4 | 3.53 | missed, pending |
+
+Every other row of the project is met in the same run. The guard restarts the ring from both stuck states at
+codes 0 and 127 at every corner. @FAULTS@ In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS,
+covers 11524 um2, and its planted fault `crossover_outside` is caught by `core_lag`.
 
 ## Model
 
@@ -121,7 +128,9 @@ crossings` runs each block's shortest bench at the supply, temperature and passi
 `runs/crossings.md`. `make datasheet-plots` runs `dco` at the three corners one after another with three of
 its runs at once, then `iq` with 20 mismatch samples at tt and `lo` at ss_cold, three simulations at a time, then draws the datasheet's plots into `doc/` with
 `doc/plots.py` and records the runs and their figures in `runs/datasheet_plots.md`. It took 36.5 minutes at
-commit fdc20e3 with other work on the machine, and about 55 minutes at commit cc94aaa beside a `.ci/run`.
+commit fdc20e3 with other work on the machine, and about 55 minutes at commit cc94aaa beside a `.ci/run`. `make wiring` runs the `wiring` bench at code 127 on
+a slow die with the kit's maximum wiring, and at code 0 and the largest step on a fast die with its minimum,
+and writes `runs/wiring.txt`.
 
 `make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
 kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
@@ -139,7 +148,7 @@ the R1 and R3 benches at every corner and records them in `runs/design_benches.t
 | `flow/` | its configuration and constraints for OpenROAD-flow-scripts on sky130hd |
 | `cells/whelo.spice` | the hand-written top level |
 | `model/` | the Verilog-A DCO model |
-| `bench/` | ngspice decks, the `lo`, `dco`, `cal`, `logic` and `flow` benches in Tcl with their library, the logic's testbenches, post scripts and bench fixtures |
+| `bench/` | ngspice decks, the `lo`, `dco`, `cal`, `wiring`, `logic` and `flow` benches in Tcl with their library, the logic's testbenches, post scripts and bench fixtures |
 | `measure/` | the Tcl measurement package that every frequency, phase and settling figure comes from |
 | `tests/` | tcltest suite of the measurement package, its cases and the planted faults |
 | `layout/` | the Magic Tcl script that draws the core, and the script of its plot |
