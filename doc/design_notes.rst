@@ -823,3 +823,10 @@ at ff_hot. The I/Q error at ss_cold and code 127 has a mean of 0.29 and a sigma 
 plus 3 sigma is 5.03 degrees and ``iq_error_slow`` is missed. At tt the same ring gives a sigma of 0.96 degree.
 At the top of the range on a slow die the stage delay is set by the switches more than by the starved
 current, and which devices set the spread there has not been traced yet.
+
+**CI time.** The ``.ci/run`` of commit 4aa9595 took 64.6 minutes. With ``startup_cm`` and ``lo`` shortened,
+the ramps split into two benches on a 30 ps step, the two ``dco`` runs at other supplies replaced by 110 ns
+runs of ``range_end``, and ``dco`` itself reading each code after it settles in four runs side by side, the
+``.ci/run`` of commit 6aaf2de took 50.1 minutes on 8 cores, with the margin rows' 43 new runs included. The
+honest ``dco`` is now the largest part (42% of the time that the ngspice runs spent), so the 30-minute aim
+is still missed and stays listed.

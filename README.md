@@ -24,7 +24,7 @@ schematics.
 ## Results
 
 Every figure below comes from `signoff run signoff/whelo.toml` of commit 6aaf2de, run by `.ci/run` in a clean
-clone on 2026-12-21 (@CITIME@ minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
+clone on 2026-12-21 (50.1 minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
 buffers) is extracted from its Magic layout with capacitance only, and the bias, the DAC and the divider are
 schematics. The model rows run the Verilog-A model with the parameters that its block runs measured at the
 same corner. The whole table is in `runs/signoff_table.md`, and the datasheet (`doc/datasheet.md`) gives the
@@ -66,7 +66,13 @@ The project's rows on the margin behind the binding rows, from the same run:
 | active_power_budget: active power at tt (mW) | at most 3.4 | 3.53 | missed, pending |
 
 Every other row of the project is met in the same run. The guard restarts the ring from both stuck states at
-codes 0 and 127 at every corner. @FAULTS@ In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS,
+codes 0 and 127 at every corner. The four planted faults of this configuration
+are caught: `latch_shares_main_pair` by `stage_rise` (0.61 at tt and 0.70 at ff_hot, though 0.77 at
+ss_cold), `common_mode_tied_low` by `startup_stuck_swing` (the LO swing stays below 1e-9 of VDD),
+`cal_window_short` (every window one CLK32 cycle short) by `logic_bench`, and `dac_offset_double` (the DAC's
+offset source at twice its width) by `cal_error`, because code 0 then runs at 1180 MHz at tt and 1318 MHz at
+ff_hot and the calibration ends in RANGE_ERROR. At ss_cold the doubled offset still leaves 1.00 GHz inside
+the range (residual 1.96 MHz), so that fault is caught at two corners of three. In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS,
 covers 11524 um2, and its planted fault `crossover_outside` is caught by `core_lag`.
 
 ## Model
@@ -134,8 +140,9 @@ and writes `runs/wiring.txt`.
 
 `make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
 kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
-extracted core. `make check` aims at 30 minutes on 8 cores, and took 64.6 minutes in the run of the results
-above. CI stops a run at 120 minutes, which is CI's own limit and not one
+extracted core. `make check` aims at 30 minutes on 8 cores, and took 50.1 minutes in the run of the results
+above (64.6 minutes at commit 4aa9595, before the changes listed in the design notes, Margin rows and
+Benches), so its time is listed in `signoff/pending`. CI stops a run at 120 minutes, which is CI's own limit and not one
 of the specification. `make design-benches` runs the single-block design benches of `bench/design.toml` and
 the R1 and R3 benches at every corner and records them in `runs/design_benches.txt`.
 
