@@ -824,6 +824,13 @@ plus 3 sigma is 5.03 degrees and ``iq_error_slow`` is missed. At tt the same rin
 At the top of the range on a slow die the stage delay is set by the switches more than by the starved
 current, and which devices set the spread there has not been traced yet.
 
+**Minimum wiring on a fast die.** ``make wiring`` (commit f6fb878, ``runs/wiring.txt``) gives 1037.5 MHz at
+code 127 at ss_cold with the maximum wiring, and 826.4 MHz at code 0 at ff_hot with the minimum, where the
+nominal wiring gives 769.7 MHz. The step from code 6 to 7, the largest of ``dco`` at ff_hot, is 11.4 MHz
+there. So ``range_low`` and ``code_step`` hold at both ends of the wiring spread, but code 0 lies above the
+0.80 GHz of ``bottom_code_budget`` on a fast die with thin wiring. That budget is judged on the nominal
+wiring only, and a smaller DAC offset would buy it back at the cost of the top of the range at ss_cold.
+
 **CI time.** The ``.ci/run`` of commit 4aa9595 took 64.6 minutes. With ``startup_cm`` and ``lo`` shortened,
 the ramps split into two benches on a 30 ps step, the two ``dco`` runs at other supplies replaced by 110 ns
 runs of ``range_end``, and ``dco`` itself reading each code after it settles in four runs side by side, the

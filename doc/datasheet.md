@@ -105,12 +105,16 @@ period around each crossing, which a passive mixer with complementary switches w
 
 The rows below look past the nominal die (same run as above). The wiring spread comes from the `wiring` bench,
 which scales every extracted capacitor of the core by 1.212, the kit's largest ratio of maximum to nominal
-wiring capacitance.
+wiring capacitance, or by 0.834, its smallest ratio of minimum to nominal. With the minimum wiring code 0
+runs at 826.4 MHz at ff_hot, above the project's 0.80 GHz budget for code 0, while the largest step stays
+within the specification's 15 MHz.
 
 | Parameter | Conditions | Min | Mean | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Frequency at code 127 | ss_cold, 20 mismatch seeds | 1096.7 | 1121.8 | 1136.7 | MHz | extracted |
 | Frequency at code 127 | ss_cold, the kit's maximum wiring | | 1037.5 | | MHz | extracted |
+| Frequency at code 0 | ff_hot, the kit's minimum wiring (`make wiring`, `runs/wiring.txt`) | | 826.4 | | MHz | extracted |
+| Step from code 6 to 7 | the same, the largest step of ff_hot | | 11.4 | | MHz | extracted |
 | Frequency at code 127 | slow process, 1.98 V, 0 C | | 1440.8 | | MHz | extracted |
 | Frequency at code 0 | fast process, 1.62 V, 70 C | | 798.8 | | MHz | extracted |
 | I/Q phase error | ss_cold, code 127, 20 mismatch seeds, mean minus and plus 3 sigma | -4.45 | 0.29 | 5.03 | deg | extracted |
@@ -118,72 +122,8 @@ wiring capacitance.
 | ITAIL spread, sigma over mean | tt, code 0, 20 mismatch seeds | | 1.89 | | % | schematic |
 | Guard filter peak while running | ff_hot, code 0's current, 20 mismatch seeds | 0.005 | 0.019 | 0.055 | VDD | extracted |
 
-The I/Q error at ss_cold and code 127 exceeds the specification's 5 degrees by 0.03 degree at mean plus
-3 sigma, and is listed in `signoff/pending`. At the 1.00 GHz code at tt it stays within -2.63 to 3.12 degrees.
-
-### Calibration logic (`whelo_cal`)
-
-| Pin | Direction | Description |
-|---|---|---|
-| clk32 | input | 32.000 MHz reference |
-| rst_n | input | asynchronous reset, active low, released on clk32 |
-| start | input | a run begins on a rising edge |
-| pd | input | the macro's PD, synchronised inside |
-| div | input | DIV of the macro, the clock of the counter |
-| target[9:0] | input | DIV cycles wanted in a window of 128 clk32 cycles, 250 for 1.00 GHz |
-| code[6:0] | output | to CODE[6:0] of the macro, 64 after reset |
-| busy | output | high while a run is in progress |
-| done | output | the run finished and code holds its result |
-| range_error | output | with done, code 0 counted above target or code 127 below it |
-| aborted | output | the run was ended by PD or a stopped LO, or refused while PD was high, and code is the one it had before |
-
-## Operating conditions
-
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| Supply VDD | 1.62 | 1.8 | 1.98 | V |
-| Temperature | 0 | 27 | 70 | C |
-| Reference current into IREF | | 20 | | uA |
-| Load on each LO output | | 50 | | fF |
-| CLK32 frequency | | 32.000 | | MHz |
-
-The three corners below are tt (typical, 1.8 V, 27 C), ss_cold (slow devices, 1.62 V, 0 C) and ff_hot
-(fast devices, 1.98 V, 70 C). A corner moves the transistors, the supply and the temperature, and picks the
-kit's high or low models for its resistors and capacitors, but the core's extracted wiring is the same netlist
-at every corner. Only the `wiring` bench scales the extracted capacitors, to the kit's maximum wiring at
-ss_cold and to its minimum at ff_hot.
-
-## Electrical characteristics
-
-The figures below come from `signoff run signoff/whelo.toml`, run by `.ci/run` on a clean clone of commit
-4aa9595. Typ is the tt corner, and min and max are taken over the three corners. The source column says what
-was simulated. "Extracted" is the whole macro with the core extracted from its layout (capacitance only) and
-the bias, DAC and divider as schematics with the top level's wire estimates. "Model" is the Verilog-A model
-with the parameters that its own block runs measured at that corner.
-
-| Parameter | Conditions | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| LO frequency after the code search | code found by the bench's own search (117, 40 and 26) | 999.3 | 999.3 | 1000.5 | MHz | extracted |
-| Frequency at code 0 | | 626.1 | 722.3 | 773.5 | MHz | extracted |
-| Frequency at code 127 | | 1008.5 | 1314.2 | 1527.7 | MHz | extracted |
-| Largest step between adjacent codes | all 127 steps | 6.3 | 8.1 | 9.4 | MHz | extracted |
-| Wake-up time | PD release to within 1% of the settled frequency | 38.8 | 38.8 | 41.2 | ns | extracted |
-| I-to-Q lag | nominal devices, 1.00 GHz code | 89.86 | 89.87 | 89.87 | deg | extracted |
-| I/Q phase error | tt, 20 mismatch seeds, mean minus and plus 3 sigma | -2.42 | -0.17 | 2.09 | deg | extracted |
-| LOIP duty cycle | time above VDD/2, 1.00 GHz code | 57.6 | 57.6 | 58.5 | % | extracted |
-| DIV ratio | at the 1.00 GHz code and at code 127 | 16 | 16 | 16 | | extracted |
-| Active power | 1.00 GHz, bench reference branch included | 3.10 | 3.94 | 5.11 | mW | extracted |
-| Power-down current | ff_hot only | | | 0.025 | uA | extracted |
-| Supply pushing | tt only, code 40 | | 28.9 | | MHz per 100 mV | extracted |
-| Model against transistors | largest difference over the 128 codes | 0.16 | 0.21 | 0.34 | % | model and extracted |
-| Residual after calibration | TARGET 250 | 0.91 | 2.71 | 2.71 | MHz | model |
-
-The specification limits active power at tt only (4 mW). At ff_hot, 1.98 V and 70 C the macro draws 5.11 mW.
-Supply pushing misses its 20 MHz per 100 mV stretch goal, because the ring's frequency at a fixed current
-rises with VDD. The code should therefore be recalibrated after a large change of supply.
-
-The LO duty cycle is above 50% at every corner. LOIP and LOIN are both above VDD/2 for about 8% of a period
-around each crossing, which a passive mixer with complementary switches will see as overlap.
+The I/Q error at ss_cold and code 127 exceeds the 5 degrees that the specification sets for the I/Q error by
+0.03 degree at mean plus 3 sigma, and is listed in `signoff/pending`. At the 1.00 GHz code at tt it stays within -2.63 to 3.12 degrees.
 
 ### Calibration logic
 
