@@ -831,6 +831,14 @@ there. So ``range_low`` and ``code_step`` hold at both ends of the wiring spread
 0.80 GHz of ``bottom_code_budget`` on a fast die with thin wiring. That budget is judged on the nominal
 wiring only, and a smaller DAC offset would buy it back at the cost of the top of the range at ss_cold.
 
+**Active power over its budget.** ``active_power_budget`` holds active power at tt to 3.4 mW, 15% under the
+specification's 4 mW. The leaner ring took it from 3.94 to 3.55 mW (``lo`` at tt, commit 1a74df5 with the
+old bias), and with the strong-inversion bias and the 31.25 uA offset it reads 3.53 mW (``.ci/run`` of commit
+6aaf2de). A second attempt halved the bias's follower sinks (``Msink_follow_ref`` one finger,
+``Msink_follow`` five, a scratch copy of commit 40711bb): active power fell to 3.43 mW, still over, while
+``bias_wake`` rose from 42.4 to 57.8 ns at ff_hot against its 60 ns and the macro's wake-up at tt from 41.2 to
+47.9 ns, so it was not kept. The rest is the ring, whose current follows ITAIL times its mirror ratio of 8.
+
 **CI time.** The ``.ci/run`` of commit 4aa9595 took 64.6 minutes. With ``startup_cm`` and ``lo`` shortened,
 the ramps split into two benches on a 30 ps step, the two ``dco`` runs at other supplies replaced by 110 ns
 runs of ``range_end``, and ``dco`` itself reading each code after it settles in four runs side by side, the
