@@ -1,7 +1,7 @@
 # Crossings
 
 Written by `make crossings` (bench/crossings.tcl): `signoff sim bench/design.toml BENCH` with the settings below, on
-commit cdc181d. Each block's rows are judged at the crossing; a row is met or missed as printed, and a bench
+commit 23cf41a. Each block's rows are judged at the crossing; a row is met or missed as printed, and a bench
 that failed to run is shown with its error. The `--corner` setting replaces every row's own corners, so
 rows written for one corner are judged at every crossing as well, for example `ring_centre` and
 `ring_current` (typical), `ring_code0` (fast) and `ring_code127` (slow), and the divider's range
@@ -23,72 +23,72 @@ rows. Only the rows of the crossing's own process bear on it.
 ### ss_1v62_70c
 
 ```
-stage_dc ss_cold temp=70.0: stage_node_frac=0.92653, stage_node_frac_fall=0.95137
-row stage_rise, met on the schematic: 0.926532 (at least 0.75) at ss_cold temp=70.0
-row stage_fall, met on the schematic: 0.951373 (at least 0.75) at ss_cold temp=70.0
+stage_dc ss_cold temp=70.0: stage_node_frac=0.94237, stage_node_frac_fall=0.94916
+row stage_rise, met on the schematic: 0.942374 (at least 0.75) at ss_cold temp=70.0
+row stage_fall, met on the schematic: 0.949158 (at least 0.75) at ss_cold temp=70.0
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ss_1v62_70c/spec
 ```
 
 ### ss_1v98_0c
 
 ```
-stage_dc ss_cold vdd=1.98: stage_node_frac=0.94649, stage_node_frac_fall=0.96679
-row stage_rise, met on the schematic: 0.946487 (at least 0.75) at ss_cold vdd=1.98
-row stage_fall, met on the schematic: 0.966795 (at least 0.75) at ss_cold vdd=1.98
+stage_dc ss_cold vdd=1.98: stage_node_frac=0.95781, stage_node_frac_fall=0.96597
+row stage_rise, met on the schematic: 0.957807 (at least 0.75) at ss_cold vdd=1.98
+row stage_fall, met on the schematic: 0.965973 (at least 0.75) at ss_cold vdd=1.98
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ss_1v98_0c/spec
 ```
 
 ### ss_1v98_70c
 
 ```
-stage_dc ss_cold temp=70.0 vdd=1.98: stage_node_frac=0.94433, stage_node_frac_fall=0.9581
-row stage_rise, met on the schematic: 0.944326 (at least 0.75) at ss_cold temp=70.0 vdd=1.98
-row stage_fall, met on the schematic: 0.958097 (at least 0.75) at ss_cold temp=70.0 vdd=1.98
+stage_dc ss_cold temp=70.0 vdd=1.98: stage_node_frac=0.95576, stage_node_frac_fall=0.95704
+row stage_rise, met on the schematic: 0.955758 (at least 0.75) at ss_cold temp=70.0 vdd=1.98
+row stage_fall, met on the schematic: 0.957038 (at least 0.75) at ss_cold temp=70.0 vdd=1.98
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ss_1v98_70c/spec
 ```
 
 ### ff_1v62_70c
 
 ```
-stage_dc ff_hot vdd=1.62: stage_node_frac=0.93559, stage_node_frac_fall=0.95361
-row stage_rise, met on the schematic: 0.935591 (at least 0.75) at ff_hot vdd=1.62
-row stage_fall, met on the schematic: 0.953608 (at least 0.75) at ff_hot vdd=1.62
+stage_dc ff_hot vdd=1.62: stage_node_frac=0.94796, stage_node_frac_fall=0.95202
+row stage_rise, met on the schematic: 0.947965 (at least 0.75) at ff_hot vdd=1.62
+row stage_fall, met on the schematic: 0.952024 (at least 0.75) at ff_hot vdd=1.62
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ff_1v62_70c/spec
 ```
 
 ### ff_1v62_0c
 
 ```
-stage_dc ff_hot temp=0.0 vdd=1.62: stage_node_frac=0.93729, stage_node_frac_fall=0.96374
-row stage_rise, met on the schematic: 0.937294 (at least 0.75) at ff_hot temp=0.0 vdd=1.62
-row stage_fall, met on the schematic: 0.963744 (at least 0.75) at ff_hot temp=0.0 vdd=1.62
+stage_dc ff_hot temp=0.0 vdd=1.62: stage_node_frac=0.94967, stage_node_frac_fall=0.96239
+row stage_rise, met on the schematic: 0.949669 (at least 0.75) at ff_hot temp=0.0 vdd=1.62
+row stage_fall, met on the schematic: 0.962387 (at least 0.75) at ff_hot temp=0.0 vdd=1.62
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ff_1v62_0c/spec
 ```
 
 ### ff_1v98_0c
 
 ```
-stage_dc ff_hot temp=0.0: stage_node_frac=0.95192, stage_node_frac_fall=0.96696
-row stage_rise, met on the schematic: 0.951919 (at least 0.75) at ff_hot temp=0.0
-row stage_fall, met on the schematic: 0.966964 (at least 0.75) at ff_hot temp=0.0
+stage_dc ff_hot temp=0.0: stage_node_frac=0.96113, stage_node_frac_fall=0.96681
+row stage_rise, met on the schematic: 0.961126 (at least 0.75) at ff_hot temp=0.0
+row stage_fall, met on the schematic: 0.966805 (at least 0.75) at ff_hot temp=0.0
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ff_1v98_0c/spec
 ```
 
 ### ss_rc_low
 
 ```
-stage_dc ss_rc_low: stage_node_frac=0.92737, stage_node_frac_fall=0.9625
-row stage_rise, met on the schematic: 0.927372 (at least 0.75) at ss_rc_low
-row stage_fall, met on the schematic: 0.9625 (at least 0.75) at ss_rc_low
+stage_dc ss_rc_low: stage_node_frac=0.94367, stage_node_frac_fall=0.96059
+row stage_rise, met on the schematic: 0.943669 (at least 0.75) at ss_rc_low
+row stage_fall, met on the schematic: 0.960588 (at least 0.75) at ss_rc_low
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ss_rc_low/spec
 ```
 
 ### ff_rc_high
 
 ```
-stage_dc ff_rc_high: stage_node_frac=0.94994, stage_node_frac_fall=0.95892
-row stage_rise, met on the schematic: 0.949944 (at least 0.75) at ff_rc_high
-row stage_fall, met on the schematic: 0.958924 (at least 0.75) at ff_rc_high
+stage_dc ff_rc_high: stage_node_frac=0.95928, stage_node_frac_fall=0.95854
+row stage_rise, met on the schematic: 0.959279 (at least 0.75) at ff_rc_high
+row stage_fall, met on the schematic: 0.958535 (at least 0.75) at ff_rc_high
 Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/crossings/stage_dc/ff_rc_high/spec
 ```
 
@@ -97,136 +97,144 @@ Not a sign-off. Schematic of whelo_core_bias, whelo_core_stage; runs in build/cr
 ### ss_1v62_70c
 
 ```
-dac_dc ss_cold temp=70.0: itail0_ua=32.237..32.237, itail1_ua=32.733..32.733, itail15_ua=39.712..39.712, itail16_ua=40.222..40.222, itail31_ua=47.696..47.696, itail32_ua=48.21..48.211, itail63_ua=63.669..63.669, itail64_ua=64.186..64.186, itail126_ua=95.112..95.112, itail127_ua=95.607..95.607, step_max_ua=0.51781, step_min_ua=0.49525, lsb_ua=0.49898, carry15_lsb=1.023, carry31_lsb=1.0304, carry63_lsb=1.0377
-dac_dc ss_cold temp=70.0 mismatch: itail0_ua=30.339..33.564(sigma 0.822), itail1_ua=30.796..34.089(sigma 0.836), itail15_ua=37.382..41.381(sigma 1.01), itail16_ua=37.861..41.889(sigma 1.02), itail31_ua=44.903..49.707(sigma 1.21), itail32_ua=45.417..50.213(sigma 1.21), itail63_ua=59.98..66.354(sigma 1.6), itail64_ua=60.515..66.905(sigma 1.62), itail126_ua=89.69..99.158(sigma 2.37), itail127_ua=90.147..99.683(sigma 2.39), step_max_ua=0.47321..0.62554(sigma 0.0418), step_min_ua=0.38144..0.5247(sigma 0.0303), lsb_ua=0.47093..0.52063(sigma 0.0125), carry15_lsb=0.96604..1.1064(sigma 0.0377), carry31_lsb=0.86523..1.1464(sigma 0.0673), carry63_lsb=0.80013..1.2482(sigma 0.11)
-row dac_code0, met on the schematic: 32.23706 uA (at least 29.25, at most 35.75) at ss_cold temp=70.0; 2 values from 32.237 to 32.237
-row dac_code127, met on the schematic: 95.60718 uA (at least 86.4, at most 105.6) at ss_cold temp=70.0; 2 values from 95.607 to 95.607
-row dac_step, met on the schematic: 0.51781 uA (at most 0.75) at ss_cold temp=70.0
-row dac_carry15, met on the schematic: 0.966043 LSB (at least 0) at ss_cold temp=70.0 sample 13; 20 values from 0.96604 to 1.1064
-row dac_carry31, met on the schematic: 0.865235 LSB (at least 0) at ss_cold temp=70.0 sample 4; 20 values from 0.86523 to 1.1464
-row dac_carry63, met on the schematic: 0.80013 LSB (at least 0) at ss_cold temp=70.0 sample 20; 20 values from 0.80013 to 1.2482
-row dac_carry15_3sigma, met on the schematic: 1.139159 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.91286 to 1.1392
-row dac_carry31_3sigma, met on the schematic: 1.234478 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.83059 to 1.2345
-row dac_carry63_3sigma, met on the schematic: 1.378143 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.71596 to 1.3781
+dac_dc ss_cold temp=70.0: itail0=30.521, itail1=31.009, itail15=37.881, itail16=38.384, itail31=45.743, itail32=46.25, itail63=61.471, itail64=61.981, itail126=92.428, itail127=92.916, itail0_ua=30.521, itail1_ua=31.009, itail15_ua=37.881, itail16_ua=38.383, itail31_ua=45.743, itail32_ua=46.25, itail63_ua=61.471, itail64_ua=61.981, itail126_ua=92.428, itail127_ua=92.916, step_max_ua=0.50999, step_min_ua=0.48751, lsb_ua=0.4913, carry15_lsb=1.0233, carry31_lsb=1.0307, carry63_lsb=1.038
+dac_dc ss_cold temp=70.0 mismatch: itail0=29.381..31.278(sigma 0.525), itail1=29.86..31.778(sigma 0.532), itail15=36.507..38.815(sigma 0.644), itail16=37.007..39.355(sigma 0.65), itail31=44.132..46.892(sigma 0.769), itail32=44.571..47.391(sigma 0.788), itail63=59.321..63.003(sigma 1.03), itail64=59.866..63.559(sigma 1.04), itail126=89.314..94.766(sigma 1.55), itail127=89.793..95.266(sigma 1.55), itail0_ua=29.381..31.277(sigma 0.525), itail1_ua=29.86..31.778(sigma 0.532), itail15_ua=36.507..38.815(sigma 0.644), itail16_ua=37.007..39.355(sigma 0.65), itail31_ua=44.132..46.892(sigma 0.769), itail32_ua=44.571..47.391(sigma 0.788), itail63_ua=59.321..63.004(sigma 1.03), itail64_ua=59.866..63.559(sigma 1.04), itail126_ua=89.314..94.766(sigma 1.55), itail127_ua=89.793..95.266(sigma 1.55), step_max_ua=0.47168..0.58385(sigma 0.0312), step_min_ua=0.41368..0.50023(sigma 0.019), lsb_ua=0.47566..0.50385(sigma 0.00815), carry15_lsb=0.97801..1.1637(sigma 0.045), carry31_lsb=0.89405..1.1247(sigma 0.0604), carry63_lsb=0.8697..1.1877(sigma 0.0851)
+row dac_code0, met on the schematic: 30.5207 uA (at least 29.25, at most 35.75) at ss_cold temp=70.0
+row dac_code127, met on the schematic: 92.9158 uA (at least 86.4, at most 105.6) at ss_cold temp=70.0
+row dac_step, met on the schematic: 0.50999 uA (at most 0.75) at ss_cold temp=70.0
+row itail_spread, met on the schematic: 0.01720065 (at most 0.025) at ss_cold temp=70.0, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.978007 LSB (at least 0) at ss_cold temp=70.0 sample 13; 20 values from 0.97801 to 1.1637
+row dac_carry31, met on the schematic: 0.894049 LSB (at least 0) at ss_cold temp=70.0 sample 13; 20 values from 0.89405 to 1.1247
+row dac_carry63, met on the schematic: 0.869703 LSB (at least 0) at ss_cold temp=70.0 sample 7; 20 values from 0.8697 to 1.1877
+row dac_carry15_3sigma, met on the schematic: 1.185177 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.91495 to 1.1852
+row dac_carry31_3sigma, met on the schematic: 1.185911 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.82367 to 1.1859
+row dac_carry63_3sigma, met on the schematic: 1.289868 LSB (at least 0, at most 1.5) at ss_cold temp=70.0, 3sigma of 20 samples; 2 values from 0.77947 to 1.2899
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ss_1v62_70c/spec
 ```
 
 ### ss_1v98_0c
 
 ```
-dac_dc ss_cold vdd=1.98: itail0_ua=32.608..32.608, itail1_ua=33.112..33.112, itail15_ua=40.212..40.213, itail16_ua=40.733..40.733, itail31_ua=48.338..48.338, itail32_ua=48.863..48.863, itail63_ua=64.592..64.592, itail64_ua=65.122..65.122, itail126_ua=96.602..96.602, itail127_ua=97.106..97.106, step_max_ua=0.5295, step_min_ua=0.50381, lsb_ua=0.50785, carry15_lsb=1.0258, carry31_lsb=1.0342, carry63_lsb=1.0426
-dac_dc ss_cold vdd=1.98 mismatch: itail0_ua=30.417..34.171(sigma 0.954), itail1_ua=30.875..34.71(sigma 0.971), itail15_ua=37.508..42.189(sigma 1.18), itail16_ua=37.992..42.708(sigma 1.19), itail31_ua=45.083..50.726(sigma 1.42), itail32_ua=45.606..51.243(sigma 1.42), itail63_ua=60.272..67.798(sigma 1.88), itail64_ua=60.821..68.367(sigma 1.9), itail126_ua=90.218..101.45(sigma 2.81), itail127_ua=90.676..101.99(sigma 2.83), step_max_ua=0.47724..0.65348(sigma 0.0484), step_min_ua=0.372..0.53906(sigma 0.0352), lsb_ua=0.47448..0.53403(sigma 0.015), carry15_lsb=0.96154..1.1198(sigma 0.0427), carry31_lsb=0.84691..1.1658(sigma 0.0764), carry63_lsb=0.7728..1.2808(sigma 0.125)
-row dac_code0, met on the schematic: 32.6083 uA (at least 29.25, at most 35.75) at ss_cold vdd=1.98; 2 values from 32.608 to 32.608
-row dac_code127, met on the schematic: 97.1059 uA (at least 86.4, at most 105.6) at ss_cold vdd=1.98; 2 values from 97.106 to 97.106
-row dac_step, met on the schematic: 0.5295 uA (at most 0.75) at ss_cold vdd=1.98
-row dac_carry15, met on the schematic: 0.961545 LSB (at least 0) at ss_cold vdd=1.98 sample 13; 20 values from 0.96154 to 1.1198
-row dac_carry31, met on the schematic: 0.846911 LSB (at least 0) at ss_cold vdd=1.98 sample 4; 20 values from 0.84691 to 1.1658
-row dac_carry63, met on the schematic: 0.772803 LSB (at least 0) at ss_cold vdd=1.98 sample 20; 20 values from 0.7728 to 1.2808
-row dac_carry15_3sigma, met on the schematic: 1.157271 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.90106 to 1.1573
-row dac_carry31_3sigma, met on the schematic: 1.265774 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.80759 to 1.2658
-row dac_carry63_3sigma, met on the schematic: 1.42828 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.67818 to 1.4283
+dac_dc ss_cold vdd=1.98: itail0=31.011, itail1=31.509, itail15=38.53, itail16=39.045, itail31=46.565, itail32=47.084, itail63=62.638, itail64=63.162, itail126=94.292, itail127=94.79, itail0_ua=31.011, itail1_ua=31.509, itail15_ua=38.53, itail16_ua=39.045, itail31_ua=46.565, itail32_ua=47.084, itail63_ua=62.638, itail64_ua=63.162, itail126_ua=94.292, itail127_ua=94.79, step_max_ua=0.52372, step_min_ua=0.49818, lsb_ua=0.5022, carry15_lsb=1.0259, carry31_lsb=1.0344, carry63_lsb=1.0429
+dac_dc ss_cold vdd=1.98 mismatch: itail0=29.686..31.904(sigma 0.609), itail1=30.174..32.417(sigma 0.617), itail15=36.924..39.639(sigma 0.751), itail16=37.436..40.197(sigma 0.759), itail31=44.674..47.933(sigma 0.902), itail32=45.115..48.444(sigma 0.923), itail63=60.102..64.473(sigma 1.22), itail64=60.665..65.05(sigma 1.23), itail126=90.593..97.106(sigma 1.83), itail127=91.08..97.619(sigma 1.84), itail0_ua=29.686..31.904(sigma 0.609), itail1_ua=30.174..32.417(sigma 0.617), itail15_ua=36.924..39.639(sigma 0.751), itail16_ua=37.436..40.197(sigma 0.759), itail31_ua=44.674..47.933(sigma 0.902), itail32_ua=45.115..48.444(sigma 0.923), itail63_ua=60.102..64.473(sigma 1.22), itail64_ua=60.665..65.05(sigma 1.23), itail126_ua=90.593..97.106(sigma 1.83), itail127_ua=91.08..97.619(sigma 1.84), step_max_ua=0.47925..0.60895(sigma 0.0361), step_min_ua=0.41252..0.51366(sigma 0.0222), lsb_ua=0.48342..0.51745(sigma 0.00974), carry15_lsb=0.97468..1.1848(sigma 0.0509), carry31_lsb=0.88..1.1409(sigma 0.0683), carry63_lsb=0.8523..1.2118(sigma 0.0961)
+row dac_code0, met on the schematic: 31.0105 uA (at least 29.25, at most 35.75) at ss_cold vdd=1.98
+row dac_code127, met on the schematic: 94.7898 uA (at least 86.4, at most 105.6) at ss_cold vdd=1.98
+row dac_step, met on the schematic: 0.52372 uA (at most 0.75) at ss_cold vdd=1.98
+row itail_spread, met on the schematic: 0.01964994 (at most 0.025) at ss_cold vdd=1.98, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.974683 LSB (at least 0) at ss_cold vdd=1.98 sample 13; 20 values from 0.97468 to 1.1848
+row dac_carry31, met on the schematic: 0.880004 LSB (at least 0) at ss_cold vdd=1.98 sample 13; 20 values from 0.88 to 1.1409
+row dac_carry63, met on the schematic: 0.852298 LSB (at least 0) at ss_cold vdd=1.98 sample 7; 20 values from 0.8523 to 1.2118
+row dac_carry15_3sigma, met on the schematic: 1.208863 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.90348 to 1.2089
+row dac_carry31_3sigma, met on the schematic: 1.209854 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.8003 to 1.2099
+row dac_carry63_3sigma, met on the schematic: 1.327504 LSB (at least 0, at most 1.5) at ss_cold vdd=1.98, 3sigma of 20 samples; 2 values from 0.75068 to 1.3275
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ss_1v98_0c/spec
 ```
 
 ### ss_1v98_70c
 
 ```
-dac_dc ss_cold temp=70.0 vdd=1.98: itail0_ua=32.816..32.816, itail1_ua=33.319..33.319, itail15_ua=40.411..40.411, itail16_ua=40.929..40.929, itail31_ua=48.524..48.524, itail32_ua=49.047..49.047, itail63_ua=64.755..64.755, itail64_ua=65.281..65.281, itail126_ua=96.715..96.715, itail127_ua=97.218..97.219, step_max_ua=0.52608, step_min_ua=0.50352, lsb_ua=0.50711, carry15_lsb=1.0226, carry31_lsb=1.03, carry63_lsb=1.0374
-dac_dc ss_cold temp=70.0 vdd=1.98 mismatch: itail0_ua=30.886..34.18(sigma 0.836), itail1_ua=31.351..34.714(sigma 0.85), itail15_ua=38.043..42.126(sigma 1.03), itail16_ua=38.53..42.643(sigma 1.04), itail31_ua=45.686..50.589(sigma 1.23), itail32_ua=46.208..51.104(sigma 1.23), itail63_ua=61.008..67.513(sigma 1.62), itail64_ua=61.552..68.073(sigma 1.64), itail126_ua=91.207..100.87(sigma 2.41), itail127_ua=91.672..101.4(sigma 2.43), step_max_ua=0.48088..0.63477(sigma 0.0422), step_min_ua=0.38829..0.5337(sigma 0.0307), lsb_ua=0.47863..0.52931(sigma 0.0127), carry15_lsb=0.96619..1.1054(sigma 0.0375), carry31_lsb=0.8658..1.1454(sigma 0.0669), carry63_lsb=0.80143..1.2465(sigma 0.11)
-row dac_code0, met on the schematic: 32.8159 uA (at least 29.25, at most 35.75) at ss_cold temp=70.0 vdd=1.98; 2 values from 32.816 to 32.816
-row dac_code127, met on the schematic: 97.2185 uA (at least 86.4, at most 105.6) at ss_cold temp=70.0 vdd=1.98; 2 values from 97.218 to 97.219
-row dac_step, met on the schematic: 0.52608 uA (at most 0.75) at ss_cold temp=70.0 vdd=1.98
-row dac_carry15, met on the schematic: 0.966194 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 13; 20 values from 0.96619 to 1.1054
-row dac_carry31, met on the schematic: 0.865801 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 4; 20 values from 0.8658 to 1.1454
-row dac_carry63, met on the schematic: 0.801431 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 20; 20 values from 0.80143 to 1.2465
-row dac_carry15_3sigma, met on the schematic: 1.138036 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.91314 to 1.138
-row dac_carry31_3sigma, met on the schematic: 1.232911 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.8314 to 1.2329
-row dac_carry63_3sigma, met on the schematic: 1.375658 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.71785 to 1.3757
+dac_dc ss_cold temp=70.0 vdd=1.98: itail0=31.219, itail1=31.717, itail15=38.734, itail16=39.247, itail31=46.762, itail32=47.279, itail63=62.821, itail64=63.342, itail126=94.443, itail127=94.941, itail0_ua=31.219, itail1_ua=31.717, itail15_ua=38.734, itail16_ua=39.247, itail31_ua=46.762, itail32_ua=47.279, itail63_ua=62.821, itail64_ua=63.342, itail126_ua=94.443, itail127_ua=94.941, step_max_ua=0.52062, step_min_ua=0.49815, lsb_ua=0.50175, carry15_lsb=1.0228, carry31_lsb=1.0302, carry63_lsb=1.0376
+dac_dc ss_cold temp=70.0 vdd=1.98 mismatch: itail0=30.03..32.016(sigma 0.544), itail1=30.519..32.528(sigma 0.552), itail15=37.299..39.718(sigma 0.667), itail16=37.809..40.268(sigma 0.674), itail31=45.079..47.97(sigma 0.798), itail32=45.527..48.48(sigma 0.817), itail63=60.576..64.433(sigma 1.07), itail64=61.131..65(sigma 1.08), itail126=91.186..96.903(sigma 1.6), itail127=91.675..97.414(sigma 1.61), itail0_ua=30.029..32.016(sigma 0.544), itail1_ua=30.519..32.528(sigma 0.552), itail15_ua=37.299..39.718(sigma 0.667), itail16_ua=37.809..40.268(sigma 0.674), itail31_ua=45.079..47.97(sigma 0.798), itail32_ua=45.527..48.48(sigma 0.817), itail63_ua=60.576..64.433(sigma 1.07), itail64_ua=61.131..65(sigma 1.08), itail126_ua=91.186..96.903(sigma 1.6), itail127_ua=91.675..97.414(sigma 1.61), step_max_ua=0.48192..0.59521(sigma 0.0316), step_min_ua=0.42326..0.51156(sigma 0.0194), lsb_ua=0.4854..0.51495(sigma 0.00844), carry15_lsb=0.97785..1.1619(sigma 0.0446), carry31_lsb=0.89484..1.1235(sigma 0.0599), carry63_lsb=0.87078..1.1859(sigma 0.0843)
+row dac_code0, met on the schematic: 31.2189 uA (at least 29.25, at most 35.75) at ss_cold temp=70.0 vdd=1.98
+row dac_code127, met on the schematic: 94.9408 uA (at least 86.4, at most 105.6) at ss_cold temp=70.0 vdd=1.98
+row dac_step, met on the schematic: 0.52062 uA (at most 0.75) at ss_cold temp=70.0 vdd=1.98
+row itail_spread, met on the schematic: 0.01744228 (at most 0.025) at ss_cold temp=70.0 vdd=1.98, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.977853 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 13; 20 values from 0.97785 to 1.1619
+row dac_carry31, met on the schematic: 0.894836 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 13; 20 values from 0.89484 to 1.1235
+row dac_carry63, met on the schematic: 0.870778 LSB (at least 0) at ss_cold temp=70.0 vdd=1.98 sample 7; 20 values from 0.87078 to 1.1859
+row dac_carry15_3sigma, met on the schematic: 1.183231 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.91542 to 1.1832
+row dac_carry31_3sigma, met on the schematic: 1.184105 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.82494 to 1.1841
+row dac_carry63_3sigma, met on the schematic: 1.28721 LSB (at least 0, at most 1.5) at ss_cold temp=70.0 vdd=1.98, 3sigma of 20 samples; 2 values from 0.78145 to 1.2872
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ss_1v98_70c/spec
 ```
 
 ### ff_1v62_70c
 
 ```
-dac_dc ff_hot vdd=1.62: itail0_ua=32.646..32.646, itail1_ua=33.151..33.151, itail15_ua=40.176..40.176, itail16_ua=40.666..40.666, itail31_ua=48.196..48.196, itail32_ua=48.681..48.681, itail63_ua=64.229..64.229, itail64_ua=64.711..64.711, itail126_ua=95.78..95.78, itail127_ua=96.284..96.284, step_max_ua=0.50486, step_min_ua=0.48157, lsb_ua=0.50109, carry15_lsb=0.97659, carry31_lsb=0.96885, carry63_lsb=0.96105
-dac_dc ff_hot vdd=1.62 mismatch: itail0_ua=30.704..34.01(sigma 0.839), itail1_ua=31.17..34.545(sigma 0.854), itail15_ua=37.794..41.892(sigma 1.03), itail16_ua=38.252..42.378(sigma 1.04), itail31_ua=45.342..50.259(sigma 1.23), itail32_ua=45.828..50.736(sigma 1.23), itail63_ua=60.465..66.984(sigma 1.63), itail64_ua=60.966..67.499(sigma 1.65), itail126_ua=90.254..99.927(sigma 2.42), itail127_ua=90.719..100.46(sigma 2.43), step_max_ua=0.48194..0.59338(sigma 0.0265), step_min_ua=0.34168..0.52238(sigma 0.045), lsb_ua=0.47255..0.52325(sigma 0.0127), carry15_lsb=0.91846..1.0633(sigma 0.0388), carry31_lsb=0.79776..1.0884(sigma 0.0693), carry63_lsb=0.71414..1.1786(sigma 0.114)
-row dac_code0, met on the schematic: 32.64611 uA (at least 29.25, at most 35.75) at ff_hot vdd=1.62; 2 values from 32.646 to 32.646
-row dac_code127, met on the schematic: 96.28442 uA (at least 86.4, at most 105.6) at ff_hot vdd=1.62; 2 values from 96.284 to 96.284
-row dac_step, met on the schematic: 0.50486 uA (at most 0.75) at ff_hot vdd=1.62
-row dac_carry15, met on the schematic: 0.918459 LSB (at least 0) at ff_hot vdd=1.62 sample 13; 20 values from 0.91846 to 1.0633
-row dac_carry31, met on the schematic: 0.797765 LSB (at least 0) at ff_hot vdd=1.62 sample 4; 20 values from 0.79776 to 1.0884
-row dac_carry63, met on the schematic: 0.714138 LSB (at least 0) at ff_hot vdd=1.62 sample 20; 20 values from 0.71414 to 1.1786
-row dac_carry15_3sigma, met on the schematic: 1.096094 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.863 to 1.0961
-row dac_carry31_3sigma, met on the schematic: 1.178867 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.76289 to 1.1789
-row dac_carry63_3sigma, met on the schematic: 1.312859 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.62816 to 1.3129
+dac_dc ff_hot vdd=1.62: itail0=30.876, itail1=31.372, itail15=38.282, itail16=38.764, itail31=46.17, itail32=46.648, itail63=61.941, itail64=62.414, itail126=92.971, itail127=93.467, itail0_ua=30.876, itail1_ua=31.372, itail15_ua=38.282, itail16_ua=38.764, itail31_ua=46.17, itail32_ua=46.648, itail63_ua=61.941, itail64_ua=62.414, itail126_ua=92.971, itail127_ua=93.467, step_max_ua=0.49661, step_min_ua=0.47351, lsb_ua=0.49284, carry15_lsb=0.97645, carry31_lsb=0.96866, carry63_lsb=0.96077
+dac_dc ff_hot vdd=1.62 mismatch: itail0=29.687..31.667(sigma 0.546), itail1=30.175..32.177(sigma 0.554), itail15=36.851..39.259(sigma 0.669), itail16=37.329..39.777(sigma 0.676), itail31=44.492..47.369(sigma 0.8), itail32=44.901..47.838(sigma 0.819), itail63=59.704..63.539(sigma 1.07), itail64=60.214..64.059(sigma 1.08), itail126=89.733..95.407(sigma 1.6), itail127=90.22..95.916(sigma 1.61), itail0_ua=29.687..31.667(sigma 0.546), itail1_ua=30.175..32.177(sigma 0.554), itail15_ua=36.85..39.258(sigma 0.669), itail16_ua=37.329..39.778(sigma 0.676), itail31_ua=44.492..47.369(sigma 0.8), itail32_ua=44.901..47.838(sigma 0.819), itail63_ua=59.704..63.539(sigma 1.07), itail64_ua=60.214..64.059(sigma 1.08), itail126_ua=89.733..95.407(sigma 1.6), itail127_ua=90.22..95.916(sigma 1.61), step_max_ua=0.47909..0.55015(sigma 0.0164), step_min_ua=0.37438..0.50959(sigma 0.0346), lsb_ua=0.47658..0.5059(sigma 0.00844), carry15_lsb=0.92932..1.1214(sigma 0.0466), carry31_lsb=0.8271..1.0655(sigma 0.0626), carry63_lsb=0.78555..1.1154(sigma 0.0879)
+row dac_code0, met on the schematic: 30.8756 uA (at least 29.25, at most 35.75) at ff_hot vdd=1.62
+row dac_code127, met on the schematic: 93.4669 uA (at least 86.4, at most 105.6) at ff_hot vdd=1.62
+row dac_step, met on the schematic: 0.49661 uA (at most 0.75) at ff_hot vdd=1.62
+row itail_spread, met on the schematic: 0.01770088 (at most 0.025) at ff_hot vdd=1.62, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.929319 LSB (at least 0) at ff_hot vdd=1.62 sample 13; 20 values from 0.92932 to 1.1214
+row dac_carry31, met on the schematic: 0.827098 LSB (at least 0) at ff_hot vdd=1.62 sample 13; 20 values from 0.8271 to 1.0655
+row dac_carry63, met on the schematic: 0.785547 LSB (at least 0) at ff_hot vdd=1.62 sample 7; 20 values from 0.78555 to 1.1154
+row dac_carry15_3sigma, met on the schematic: 1.143845 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.86441 to 1.1438
+row dac_carry31_3sigma, met on the schematic: 1.129671 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.75401 to 1.1297
+row dac_carry63_3sigma, met on the schematic: 1.221 LSB (at least 0, at most 1.5) at ff_hot vdd=1.62, 3sigma of 20 samples; 2 values from 0.69353 to 1.221
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ff_1v62_70c/spec
 ```
 
 ### ff_1v62_0c
 
 ```
-dac_dc ff_hot temp=0.0 vdd=1.62: itail0_ua=32.487..32.487, itail1_ua=32.994..32.994, itail15_ua=40.045..40.045, itail16_ua=40.535..40.535, itail31_ua=48.093..48.093, itail32_ua=48.578..48.578, itail63_ua=64.184, itail64_ua=64.664..64.664, itail126_ua=95.853..95.853, itail127_ua=96.36, step_max_ua=0.50712, step_min_ua=0.48065, lsb_ua=0.50293, carry15_lsb=0.97321, carry31_lsb=0.96446, carry63_lsb=0.95569
-dac_dc ff_hot temp=0.0 vdd=1.62 mismatch: itail0_ua=30.281..34.046(sigma 0.959), itail1_ua=30.742..34.589(sigma 0.976), itail15_ua=37.324..42.017(sigma 1.19), itail16_ua=37.776..42.503(sigma 1.19), itail31_ua=44.819..50.474(sigma 1.42), itail32_ua=45.305..50.95(sigma 1.42), itail63_ua=59.843..67.378(sigma 1.88), itail64_ua=60.346..67.897(sigma 1.91), itail126_ua=89.446..100.69(sigma 2.82), itail127_ua=89.907..101.23(sigma 2.84), step_max_ua=0.48029..0.60793(sigma 0.0305), step_min_ua=0.32108..0.52806(sigma 0.0515), lsb_ua=0.4695..0.52899(sigma 0.015), carry15_lsb=0.90734..1.0714(sigma 0.0441), carry31_lsb=0.77008..1.1002(sigma 0.0787), carry63_lsb=0.67394..1.2026(sigma 0.13)
-row dac_code0, met on the schematic: 32.4873 uA (at least 29.25, at most 35.75) at ff_hot temp=0.0 vdd=1.62; 2 values from 32.487 to 32.487
-row dac_code127, met on the schematic: 96.3599 uA (at least 86.4, at most 105.6) at ff_hot temp=0.0 vdd=1.62
-row dac_step, met on the schematic: 0.50712 uA (at most 0.75) at ff_hot temp=0.0 vdd=1.62
-row dac_carry15, met on the schematic: 0.907342 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 13; 20 values from 0.90734 to 1.0714
-row dac_carry31, met on the schematic: 0.770076 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 4; 20 values from 0.77008 to 1.1002
-row dac_carry63, met on the schematic: 0.673943 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 20; 20 values from 0.67394 to 1.2026
-row dac_carry15_3sigma, met on the schematic: 1.108822 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.84438 to 1.1088
-row dac_carry31_3sigma, met on the schematic: 1.202991 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.73054 to 1.203
-row dac_carry63_3sigma, met on the schematic: 1.355335 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.57715 to 1.3553
+dac_dc ff_hot temp=0.0 vdd=1.62: itail0=30.648, itail1=31.145, itail15=38.06, itail16=38.54, itail31=45.953, itail32=46.428, itail63=61.733, itail64=62.204, itail126=92.791, itail127=93.288, itail0_ua=30.648, itail1_ua=31.145, itail15_ua=38.06, itail16_ua=38.54, itail31_ua=45.953, itail32_ua=46.428, itail63_ua=61.733, itail64_ua=62.204, itail126_ua=92.791, itail127_ua=93.288, step_max_ua=0.49738, step_min_ua=0.47118, lsb_ua=0.49323, carry15_lsb=0.97297, carry31_lsb=0.96413, carry63_lsb=0.95529
+dac_dc ff_hot temp=0.0 vdd=1.62 mismatch: itail0=29.333..31.527(sigma 0.608), itail1=29.82..32.04(sigma 0.617), itail15=36.468..39.151(sigma 0.75), itail16=36.945..39.674(sigma 0.757), itail31=44.08..47.299(sigma 0.899), itail32=44.477..47.765(sigma 0.921), itail63=59.224..63.536(sigma 1.21), itail64=59.736..64.06(sigma 1.23), itail126=89.139..95.556(sigma 1.82), itail127=89.626..96.069(sigma 1.83), itail0_ua=29.333..31.527(sigma 0.608), itail1_ua=29.82..32.04(sigma 0.617), itail15_ua=36.468..39.151(sigma 0.75), itail16_ua=36.945..39.674(sigma 0.757), itail31_ua=44.08..47.299(sigma 0.899), itail32_ua=44.477..47.765(sigma 0.921), itail63_ua=59.224..63.536(sigma 1.21), itail64_ua=59.736..64.06(sigma 1.23), itail126_ua=89.139..95.556(sigma 1.82), itail127_ua=89.626..96.069(sigma 1.83), step_max_ua=0.47729..0.55861(sigma 0.0188), step_min_ua=0.35831..0.51266(sigma 0.0395), lsb_ua=0.47438..0.5082(sigma 0.00969), carry15_lsb=0.91933..1.138(sigma 0.053), carry31_lsb=0.80294..1.0742(sigma 0.0712), carry63_lsb=0.75532..1.1312(sigma 0.1)
+row dac_code0, met on the schematic: 30.6476 uA (at least 29.25, at most 35.75) at ff_hot temp=0.0 vdd=1.62
+row dac_code127, met on the schematic: 93.2883 uA (at least 86.4, at most 105.6) at ff_hot temp=0.0 vdd=1.62
+row dac_step, met on the schematic: 0.49738 uA (at most 0.75) at ff_hot temp=0.0 vdd=1.62
+row itail_spread, met on the schematic: 0.01986607 (at most 0.025) at ff_hot temp=0.0 vdd=1.62, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.919327 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 13; 20 values from 0.91933 to 1.138
+row dac_carry31, met on the schematic: 0.802937 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 13; 20 values from 0.80294 to 1.0742
+row dac_carry63, met on the schematic: 0.755322 LSB (at least 0) at ff_hot temp=0.0 vdd=1.62 sample 7; 20 values from 0.75532 to 1.1312
+row dac_carry15_3sigma, met on the schematic: 1.163313 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.84552 to 1.1633
+row dac_carry31_3sigma, met on the schematic: 1.147264 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.71988 to 1.1473
+row dac_carry63_3sigma, met on the schematic: 1.251394 LSB (at least 0, at most 1.5) at ff_hot temp=0.0 vdd=1.62, 3sigma of 20 samples; 2 values from 0.65099 to 1.2514
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ff_1v62_0c/spec
 ```
 
 ### ff_1v98_0c
 
 ```
-dac_dc ff_hot temp=0.0: itail0_ua=33.066..33.066, itail1_ua=33.581..33.581, itail15_ua=40.746..40.746, itail16_ua=41.243..41.243, itail31_ua=48.923..48.923, itail32_ua=49.416..49.416, itail63_ua=65.274..65.274, itail64_ua=65.763..65.763, itail126_ua=97.455..97.455, itail127_ua=97.97..97.97, step_max_ua=0.51528, step_min_ua=0.48859, lsb_ua=0.51106, carry15_lsb=0.97341, carry31_lsb=0.9647, carry63_lsb=0.95603
-dac_dc ff_hot temp=0.0 mismatch: itail0_ua=30.828..34.668(sigma 0.973), itail1_ua=31.297..35.219(sigma 0.99), itail15_ua=37.986..42.77(sigma 1.2), itail16_ua=38.447..43.265(sigma 1.21), itail31_ua=45.605..51.368(sigma 1.44), itail32_ua=46.099..51.851(sigma 1.44), itail63_ua=60.876..68.551(sigma 1.91), itail64_ua=61.387..69.079(sigma 1.94), itail126_ua=90.966..102.41(sigma 2.86), itail127_ua=91.434..102.96(sigma 2.87), step_max_ua=0.48808..0.617(sigma 0.0308), step_min_ua=0.32744..0.5362(sigma 0.052), lsb_ua=0.47722..0.53775(sigma 0.0152), carry15_lsb=0.90817..1.0709(sigma 0.0438), carry31_lsb=0.77141..1.0997(sigma 0.0783), carry63_lsb=0.67627..1.2013(sigma 0.129)
-row dac_code0, met on the schematic: 33.06591 uA (at least 29.25, at most 35.75) at ff_hot temp=0.0; 2 values from 33.066 to 33.066
-row dac_code127, met on the schematic: 97.97035 uA (at least 86.4, at most 105.6) at ff_hot temp=0.0; 2 values from 97.97 to 97.97
-row dac_step, met on the schematic: 0.51528 uA (at most 0.75) at ff_hot temp=0.0
-row dac_carry15, met on the schematic: 0.908174 LSB (at least 0) at ff_hot temp=0.0 sample 13; 20 values from 0.90817 to 1.0709
-row dac_carry31, met on the schematic: 0.771409 LSB (at least 0) at ff_hot temp=0.0 sample 4; 20 values from 0.77141 to 1.0997
-row dac_carry63, met on the schematic: 0.676271 LSB (at least 0) at ff_hot temp=0.0 sample 20; 20 values from 0.67627 to 1.2013
-row dac_carry15_3sigma, met on the schematic: 1.108067 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.84536 to 1.1081
-row dac_carry31_3sigma, met on the schematic: 1.201904 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.73219 to 1.2019
-row dac_carry63_3sigma, met on the schematic: 1.353138 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.58018 to 1.3531
+dac_dc ff_hot temp=0.0: itail0=31.291, itail1=31.798, itail15=38.847, itail16=39.336, itail31=46.892, itail32=47.377, itail63=62.979, itail64=63.459, itail126=94.64, itail127=95.147, itail0_ua=31.291, itail1_ua=31.798, itail15_ua=38.847, itail16_ua=39.336, itail31_ua=46.892, itail32_ua=47.377, itail63_ua=62.979, itail64_ua=63.459, itail126_ua=94.64, itail127_ua=95.147, step_max_ua=0.50699, step_min_ua=0.48052, lsb_ua=0.5028, carry15_lsb=0.97322, carry31_lsb=0.96445, carry63_lsb=0.95568
+dac_dc ff_hot temp=0.0 mismatch: itail0=29.925..32.213(sigma 0.629), itail1=30.421..32.736(sigma 0.638), itail15=37.192..39.991(sigma 0.775), itail16=37.678..40.524(sigma 0.782), itail31=44.945..48.303(sigma 0.929), itail32=45.35..48.778(sigma 0.951), itail63=60.371..64.868(sigma 1.25), itail64=60.893..65.402(sigma 1.26), itail126=90.842..97.534(sigma 1.88), itail127=91.339..98.057(sigma 1.89), itail0_ua=29.925..32.213(sigma 0.629), itail1_ua=30.421..32.736(sigma 0.638), itail15_ua=37.192..39.991(sigma 0.775), itail16_ua=37.678..40.524(sigma 0.782), itail31_ua=44.946..48.303(sigma 0.929), itail32_ua=45.35..48.778(sigma 0.951), itail63_ua=60.371..64.868(sigma 1.25), itail64_ua=60.892..65.402(sigma 1.26), itail126_ua=90.842..97.534(sigma 1.88), itail127_ua=91.338..98.057(sigma 1.89), step_max_ua=0.48647..0.56874(sigma 0.019), step_min_ua=0.36655..0.52301(sigma 0.0399), lsb_ua=0.48357..0.51846(sigma 0.01), carry15_lsb=0.91988..1.1368(sigma 0.0525), carry31_lsb=0.80468..1.0739(sigma 0.0707), carry63_lsb=0.75745..1.1301(sigma 0.0992)
+row dac_code0, met on the schematic: 31.2907 uA (at least 29.25, at most 35.75) at ff_hot temp=0.0
+row dac_code127, met on the schematic: 95.147 uA (at least 86.4, at most 105.6) at ff_hot temp=0.0
+row dac_step, met on the schematic: 0.50699 uA (at most 0.75) at ff_hot temp=0.0
+row itail_spread, met on the schematic: 0.02011266 (at most 0.025) at ff_hot temp=0.0, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.919881 LSB (at least 0) at ff_hot temp=0.0 sample 13; 20 values from 0.91988 to 1.1368
+row dac_carry31, met on the schematic: 0.804677 LSB (at least 0) at ff_hot temp=0.0 sample 13; 20 values from 0.80468 to 1.0739
+row dac_carry63, met on the schematic: 0.757447 LSB (at least 0) at ff_hot temp=0.0 sample 7; 20 values from 0.75745 to 1.1301
+row dac_carry15_3sigma, met on the schematic: 1.161978 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.84678 to 1.162
+row dac_carry31_3sigma, met on the schematic: 1.146257 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.72208 to 1.1463
+row dac_carry63_3sigma, met on the schematic: 1.249336 LSB (at least 0, at most 1.5) at ff_hot temp=0.0, 3sigma of 20 samples; 2 values from 0.65416 to 1.2493
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ff_1v98_0c/spec
 ```
 
 ### ss_rc_low
 
 ```
-dac_dc ss_rc_low: itail0_ua=32.018, itail1_ua=32.514..32.514, itail15_ua=39.499..39.499, itail16_ua=40.011..40.011, itail31_ua=47.492..47.492, itail32_ua=48.009..48.009, itail63_ua=63.482..63.482, itail64_ua=64.003..64.003, itail126_ua=94.97..94.97, itail127_ua=95.466..95.466, step_max_ua=0.52106, step_min_ua=0.49556, lsb_ua=0.49959, carry15_lsb=1.026, carry31_lsb=1.0345, carry63_lsb=1.043
-dac_dc ss_rc_low mismatch: itail0_ua=29.865..33.531(sigma 0.937), itail1_ua=30.316..34.061(sigma 0.954), itail15_ua=36.841..41.414(sigma 1.16), itail16_ua=37.316..41.925(sigma 1.17), itail31_ua=44.292..49.808(sigma 1.39), itail32_ua=44.807..50.316(sigma 1.39), itail63_ua=59.233..66.592(sigma 1.85), itail64_ua=59.773..67.152(sigma 1.87), itail126_ua=88.689..99.682(sigma 2.77), itail127_ua=89.14..100.21(sigma 2.78), step_max_ua=0.46945..0.64383(sigma 0.0479), step_min_ua=0.36518..0.52998(sigma 0.0348), lsb_ua=0.46673..0.52504(sigma 0.0148), carry15_lsb=0.96104..1.1207(sigma 0.043), carry31_lsb=0.84633..1.1667(sigma 0.0768), carry63_lsb=0.7712..1.2827(sigma 0.126)
-row dac_code0, met on the schematic: 32.0183 uA (at least 29.25, at most 35.75) at ss_rc_low
-row dac_code127, met on the schematic: 95.4659 uA (at least 86.4, at most 105.6) at ss_rc_low; 2 values from 95.466 to 95.466
-row dac_step, met on the schematic: 0.52106 uA (at most 0.75) at ss_rc_low
-row dac_carry15, met on the schematic: 0.96104 LSB (at least 0) at ss_rc_low sample 13; 20 values from 0.96104 to 1.1207
-row dac_carry31, met on the schematic: 0.846332 LSB (at least 0) at ss_rc_low sample 4; 20 values from 0.84633 to 1.1667
-row dac_carry63, met on the schematic: 0.771197 LSB (at least 0) at ss_rc_low sample 20; 20 values from 0.7712 to 1.2827
-row dac_carry15_3sigma, met on the schematic: 1.158383 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.90062 to 1.1584
-row dac_carry31_3sigma, met on the schematic: 1.267213 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.80666 to 1.2672
-row dac_carry63_3sigma, met on the schematic: 1.430927 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.67588 to 1.4309
+dac_dc ss_rc_low: itail0=30.198, itail1=30.684, itail15=37.533, itail16=38.036, itail31=45.371, itail32=45.878, itail63=61.05, itail64=61.561, itail126=91.925, itail127=92.411, itail0_ua=30.198, itail1_ua=30.684, itail15_ua=37.533, itail16_ua=38.036, itail31_ua=45.371, itail32_ua=45.878, itail63_ua=61.05, itail64_ua=61.561, itail126_ua=91.925, itail127_ua=92.411, step_max_ua=0.51112, step_min_ua=0.48586, lsb_ua=0.48986, carry15_lsb=1.0263, carry31_lsb=1.0348, carry63_lsb=1.0434
+dac_dc ss_rc_low mismatch: itail0=28.947..31.032(sigma 0.581), itail1=29.423..31.533(sigma 0.589), itail15=36.017..38.569(sigma 0.717), itail16=36.517..39.113(sigma 0.724), itail31=43.587..46.65(sigma 0.861), itail32=44.017..47.148(sigma 0.882), itail63=58.656..62.766(sigma 1.16), itail64=59.206..63.328(sigma 1.17), itail126=88.438..94.56(sigma 1.75), itail127=88.914..95.06(sigma 1.76), itail0_ua=28.947..31.032(sigma 0.581), itail1_ua=29.424..31.533(sigma 0.589), itail15_ua=36.017..38.569(sigma 0.717), itail16_ua=36.517..39.113(sigma 0.724), itail31_ua=43.587..46.65(sigma 0.861), itail32_ua=44.017..47.148(sigma 0.882), itail63_ua=58.656..62.766(sigma 1.16), itail64_ua=59.206..63.328(sigma 1.17), itail126_ua=88.438..94.56(sigma 1.75), itail127_ua=88.914..95.06(sigma 1.76), step_max_ua=0.46702..0.59544(sigma 0.0355), step_min_ua=0.40129..0.50034(sigma 0.0218), lsb_ua=0.47168..0.50416(sigma 0.00933), carry15_lsb=0.97464..1.1868(sigma 0.0514), carry31_lsb=0.8786..1.1421(sigma 0.0689), carry63_lsb=0.85077..1.2142(sigma 0.0972)
+row dac_code0, met on the schematic: 30.1983 uA (at least 29.25, at most 35.75) at ss_rc_low
+row dac_code127, met on the schematic: 92.4109 uA (at least 86.4, at most 105.6) at ss_rc_low
+row dac_step, met on the schematic: 0.51112 uA (at most 0.75) at ss_rc_low
+row itail_spread, met on the schematic: 0.01925868 (at most 0.025) at ss_rc_low, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.974637 LSB (at least 0) at ss_rc_low sample 13; 20 values from 0.97464 to 1.1868
+row dac_carry31, met on the schematic: 0.878604 LSB (at least 0) at ss_rc_low sample 13; 20 values from 0.8786 to 1.1421
+row dac_carry63, met on the schematic: 0.850769 LSB (at least 0) at ss_rc_low sample 7; 20 values from 0.85077 to 1.2142
+row dac_carry15_3sigma, met on the schematic: 1.211157 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.90255 to 1.2112
+row dac_carry31_3sigma, met on the schematic: 1.211899 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.79839 to 1.2119
+row dac_carry63_3sigma, met on the schematic: 1.331049 LSB (at least 0, at most 1.5) at ss_rc_low, 3sigma of 20 samples; 2 values from 0.74772 to 1.331
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ss_rc_low/spec
 ```
 
 ### ff_rc_high
 
 ```
-dac_dc ff_rc_high: itail0_ua=33.219..33.219, itail1_ua=33.732..33.732, itail15_ua=40.868..40.868, itail16_ua=41.366, itail31_ua=49.015..49.015, itail32_ua=49.508, itail63_ua=65.304, itail64_ua=65.794..65.794, itail126_ua=97.365..97.365, itail127_ua=97.877..97.877, step_max_ua=0.51284, step_min_ua=0.48941, lsb_ua=0.50912, carry15_lsb=0.9766, carry31_lsb=0.96894, carry63_lsb=0.96128
-dac_dc ff_rc_high mismatch: itail0_ua=31.252..34.614(sigma 0.851), itail1_ua=31.725..35.158(sigma 0.866), itail15_ua=38.456..42.623(sigma 1.05), itail16_ua=38.922..43.117(sigma 1.05), itail31_ua=46.126..51.125(sigma 1.25), itail32_ua=46.621..51.609(sigma 1.25), itail63_ua=61.494..68.12(sigma 1.65), itail64_ua=62.004..68.643(sigma 1.67), itail126_ua=91.772..101.6(sigma 2.45), itail127_ua=92.245..102.15(sigma 2.46), step_max_ua=0.48964..0.60215(sigma 0.0267), step_min_ua=0.34815..0.5307(sigma 0.0455), lsb_ua=0.48026..0.53175(sigma 0.0129), carry15_lsb=0.91892..1.0627(sigma 0.0386), carry31_lsb=0.7989..1.0877(sigma 0.0689), carry63_lsb=0.71608..1.1774(sigma 0.113)
-row dac_code0, met on the schematic: 33.2189 uA (at least 29.25, at most 35.75) at ff_rc_high; 2 values from 33.219 to 33.219
-row dac_code127, met on the schematic: 97.8773 uA (at least 86.4, at most 105.6) at ff_rc_high; 2 values from 97.877 to 97.877
-row dac_step, met on the schematic: 0.51284 uA (at most 0.75) at ff_rc_high
-row dac_carry15, met on the schematic: 0.918924 LSB (at least 0) at ff_rc_high sample 13; 20 values from 0.91892 to 1.0627
-row dac_carry31, met on the schematic: 0.798903 LSB (at least 0) at ff_rc_high sample 4; 20 values from 0.7989 to 1.0877
-row dac_carry63, met on the schematic: 0.716075 LSB (at least 0) at ff_rc_high sample 20; 20 values from 0.71608 to 1.1774
-row dac_carry15_3sigma, met on the schematic: 1.095328 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.8637 to 1.0953
-row dac_carry31_3sigma, met on the schematic: 1.17765 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.7643 to 1.1776
-row dac_carry63_3sigma, met on the schematic: 1.310786 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.63067 to 1.3108
+dac_dc ff_rc_high: itail0=31.461, itail1=31.967, itail15=38.996, itail16=39.486, itail31=47.021, itail32=47.506, itail63=63.065, itail64=63.547, itail126=94.643, itail127=95.148, itail0_ua=31.461, itail1_ua=31.966, itail15_ua=38.996, itail16_ua=39.486, itail31_ua=47.02, itail32_ua=47.506, itail63_ua=63.065, itail64_ua=63.547, itail126_ua=94.643, itail127_ua=95.148, step_max_ua=0.50516, step_min_ua=0.48192, lsb_ua=0.50147, carry15_lsb=0.97645, carry31_lsb=0.96873, carry63_lsb=0.96101
+dac_dc ff_rc_high mismatch: itail0=30.235..32.284(sigma 0.561), itail1=30.731..32.803(sigma 0.569), itail15=37.519..40.011(sigma 0.688), itail16=38.005..40.539(sigma 0.695), itail31=45.289..48.266(sigma 0.822), itail32=45.704..48.743(sigma 0.841), itail63=60.757..64.725(sigma 1.1), itail64=61.275..65.254(sigma 1.11), itail126=91.299..97.173(sigma 1.65), itail127=91.795..97.692(sigma 1.66), itail0_ua=30.235..32.284(sigma 0.561), itail1_ua=30.731..32.803(sigma 0.569), itail15_ua=37.519..40.011(sigma 0.688), itail16_ua=38.005..40.539(sigma 0.695), itail31_ua=45.289..48.266(sigma 0.822), itail32_ua=45.704..48.743(sigma 0.841), itail63_ua=60.757..64.725(sigma 1.1), itail64_ua=61.275..65.254(sigma 1.11), itail126_ua=91.299..97.173(sigma 1.65), itail127_ua=91.795..97.692(sigma 1.66), step_max_ua=0.48737..0.55923(sigma 0.0167), step_min_ua=0.38189..0.51895(sigma 0.035), lsb_ua=0.48472..0.51503(sigma 0.00867), carry15_lsb=0.9296..1.1203(sigma 0.0462), carry31_lsb=0.82826..1.065(sigma 0.0622), carry63_lsb=0.78711..1.1145(sigma 0.0873)
+row dac_code0, met on the schematic: 31.4614 uA (at least 29.25, at most 35.75) at ff_rc_high
+row dac_code127, met on the schematic: 95.1481 uA (at least 86.4, at most 105.6) at ff_rc_high
+row dac_step, met on the schematic: 0.50516 uA (at most 0.75) at ff_rc_high
+row itail_spread, met on the schematic: 0.01786112 (at most 0.025) at ff_rc_high, sigma/mean of 20 samples
+row dac_carry15, met on the schematic: 0.9296 LSB (at least 0) at ff_rc_high sample 13; 20 values from 0.9296 to 1.1203
+row dac_carry31, met on the schematic: 0.828257 LSB (at least 0) at ff_rc_high sample 13; 20 values from 0.82826 to 1.065
+row dac_carry63, met on the schematic: 0.787114 LSB (at least 0) at ff_rc_high sample 7; 20 values from 0.78711 to 1.1145
+row dac_carry15_3sigma, met on the schematic: 1.142577 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.86523 to 1.1426
+row dac_carry31_3sigma, met on the schematic: 1.128623 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.75564 to 1.1286
+row dac_carry63_3sigma, met on the schematic: 1.219335 LSB (at least 0, at most 1.5) at ff_rc_high, 3sigma of 20 samples; 2 values from 0.69581 to 1.2193
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/dac_dc/ff_rc_high/spec
 ```
 
@@ -235,72 +243,72 @@ Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_s
 ### ss_1v62_70c
 
 ```
-bias_wake ss_cold temp=70.0: pd_ua=0.00021071..0.00021071, itail_ua=62.178, wake_vbp_ns=38.908, wake_itail_ns=48.082, loop_gain_db=66.765, loop_unity_mhz=29.352, loop_margin_deg=55.466
-row bias_wake, met on the schematic: 48.0816 ns (at most 60) at ss_cold temp=70.0
-row bias_loop_margin, met on the schematic: 55.4656 deg (at least 45) at ss_cold temp=70.0
+bias_wake ss_cold temp=70.0: pd_ua=0.00017776..0.00017776, itail_ua=60.004, wake_vbp_ns=34.562, wake_itail_ns=41.121, loop_gain_db=46.386, loop_unity_mhz=29.489, loop_margin_deg=54.393
+row bias_wake, met on the schematic: 41.1208 ns (at most 60) at ss_cold temp=70.0
+row bias_loop_margin, met on the schematic: 54.393 deg (at least 45) at ss_cold temp=70.0
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ss_1v62_70c/spec
 ```
 
 ### ss_1v98_0c
 
 ```
-bias_wake ss_cold vdd=1.98: pd_ua=0.00016876..0.00016876, itail_ua=63.077, wake_vbp_ns=23.146, wake_itail_ns=38.337, loop_gain_db=53.797, loop_unity_mhz=33.521, loop_margin_deg=54.356
-row bias_wake, met on the schematic: 38.3369 ns (at most 60) at ss_cold vdd=1.98
-row bias_loop_margin, met on the schematic: 54.3562 deg (at least 45) at ss_cold vdd=1.98
+bias_wake ss_cold vdd=1.98: pd_ua=0.00016571..0.00016572, itail_ua=61.14, wake_vbp_ns=23.073, wake_itail_ns=29.703, loop_gain_db=56.314, loop_unity_mhz=33.773, loop_margin_deg=52.915
+row bias_wake, met on the schematic: 29.7027 ns (at most 60) at ss_cold vdd=1.98
+row bias_loop_margin, met on the schematic: 52.9148 deg (at least 45) at ss_cold vdd=1.98
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ss_1v98_0c/spec
 ```
 
 ### ss_1v98_70c
 
 ```
-bias_wake ss_cold temp=70.0 vdd=1.98: pd_ua=0.00029504..0.00029504, itail_ua=63.24, wake_vbp_ns=26.098, wake_itail_ns=43.084, loop_gain_db=43.909, loop_unity_mhz=29.651, loop_margin_deg=55.473
-row bias_wake, met on the schematic: 43.0837 ns (at most 60) at ss_cold temp=70.0 vdd=1.98
-row bias_loop_margin, met on the schematic: 55.4734 deg (at least 45) at ss_cold temp=70.0 vdd=1.98
+bias_wake ss_cold temp=70.0 vdd=1.98: pd_ua=0.00025169, itail_ua=61.322, wake_vbp_ns=29.649, wake_itail_ns=37.816, loop_gain_db=40.498, loop_unity_mhz=29.948, loop_margin_deg=54.042
+row bias_wake, met on the schematic: 37.8156 ns (at most 60) at ss_cold temp=70.0 vdd=1.98
+row bias_loop_margin, met on the schematic: 54.0418 deg (at least 45) at ss_cold temp=70.0 vdd=1.98
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ss_1v98_70c/spec
 ```
 
 ### ff_1v62_70c
 
 ```
-bias_wake ff_hot vdd=1.62: pd_ua=0.00043523..0.00043523, itail_ua=62.719, wake_vbp_ns=36.442, wake_itail_ns=45.582, loop_gain_db=49.152, loop_unity_mhz=33.842, loop_margin_deg=52.442
-row bias_wake, met on the schematic: 45.582 ns (at most 60) at ff_hot vdd=1.62
-row bias_loop_margin, met on the schematic: 52.4422 deg (at least 45) at ff_hot vdd=1.62
+bias_wake ff_hot vdd=1.62: pd_ua=0.0004143, itail_ua=60.455, wake_vbp_ns=35.179, wake_itail_ns=43.631, loop_gain_db=50.533, loop_unity_mhz=33.981, loop_margin_deg=51.031
+row bias_wake, met on the schematic: 43.6306 ns (at most 60) at ff_hot vdd=1.62
+row bias_loop_margin, met on the schematic: 51.0307 deg (at least 45) at ff_hot vdd=1.62
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ff_1v62_70c/spec
 ```
 
 ### ff_1v62_0c
 
 ```
-bias_wake ff_hot temp=0.0 vdd=1.62: pd_ua=0.00010286..0.00010286, itail_ua=62.667, wake_vbp_ns=34.001, wake_itail_ns=41.417, loop_gain_db=45.509, loop_unity_mhz=38.803, loop_margin_deg=50.287
-row bias_wake, met on the schematic: 41.417 ns (at most 60) at ff_hot temp=0.0 vdd=1.62
-row bias_loop_margin, met on the schematic: 50.287 deg (at least 45) at ff_hot temp=0.0 vdd=1.62
+bias_wake ff_hot temp=0.0 vdd=1.62: pd_ua=9.9548e-05..9.9548e-05, itail_ua=60.245, wake_vbp_ns=31.094, wake_itail_ns=38.458, loop_gain_db=70.925, loop_unity_mhz=38.764, loop_margin_deg=48.956
+row bias_wake, met on the schematic: 38.4584 ns (at most 60) at ff_hot temp=0.0 vdd=1.62
+row bias_loop_margin, met on the schematic: 48.9558 deg (at least 45) at ff_hot temp=0.0 vdd=1.62
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ff_1v62_0c/spec
 ```
 
 ### ff_1v98_0c
 
 ```
-bias_wake ff_hot temp=0.0: pd_ua=0.00014046..0.00014046, itail_ua=63.733, wake_vbp_ns=25.851, wake_itail_ns=37.331, loop_gain_db=49.296, loop_unity_mhz=38.71, loop_margin_deg=51.214
-row bias_wake, met on the schematic: 37.3312 ns (at most 60) at ff_hot temp=0.0
-row bias_loop_margin, met on the schematic: 51.2141 deg (at least 45) at ff_hot temp=0.0
+bias_wake ff_hot temp=0.0: pd_ua=0.00013747, itail_ua=61.462, wake_vbp_ns=25.137, wake_itail_ns=36.021, loop_gain_db=59.87, loop_unity_mhz=38.81, loop_margin_deg=49.566
+row bias_wake, met on the schematic: 36.0207 ns (at most 60) at ff_hot temp=0.0
+row bias_loop_margin, met on the schematic: 49.5665 deg (at least 45) at ff_hot temp=0.0
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ff_1v98_0c/spec
 ```
 
 ### ss_rc_low
 
 ```
-bias_wake ss_rc_low: pd_ua=0.00010166..0.00010166, itail_ua=61.991, wake_vbp_ns=41.307, wake_itail_ns=48.298, loop_gain_db=50.911, loop_unity_mhz=38.021, loop_margin_deg=48.851
-row bias_wake, met on the schematic: 48.2977 ns (at most 60) at ss_rc_low
-row bias_loop_margin, met on the schematic: 48.8514 deg (at least 45) at ss_rc_low
+bias_wake ss_rc_low: pd_ua=9.8265e-05..9.8265e-05, itail_ua=59.588, wake_vbp_ns=31.839, wake_itail_ns=38.679, loop_gain_db=66.985, loop_unity_mhz=37.854, loop_margin_deg=48.001
+row bias_wake, met on the schematic: 38.6787 ns (at most 60) at ss_rc_low
+row bias_loop_margin, met on the schematic: 48.0009 deg (at least 45) at ss_rc_low
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ss_rc_low/spec
 ```
 
 ### ff_rc_high
 
 ```
-bias_wake ff_rc_high: pd_ua=0.00053378..0.00053378, itail_ua=63.77, wake_vbp_ns=27.965, wake_itail_ns=42.45, loop_gain_db=50.154, loop_unity_mhz=31.112, loop_margin_deg=55.589
-row bias_wake, met on the schematic: 42.45 ns (at most 60) at ff_rc_high
-row bias_loop_margin, met on the schematic: 55.589 deg (at least 45) at ff_rc_high
+bias_wake ff_rc_high: pd_ua=0.00050699..0.00050699, itail_ua=61.554, wake_vbp_ns=30.715, wake_itail_ns=40.979, loop_gain_db=42.93, loop_unity_mhz=31.314, loop_margin_deg=53.895
+row bias_wake, met on the schematic: 40.9794 ns (at most 60) at ff_rc_high
+row bias_loop_margin, met on the schematic: 53.8945 deg (at least 45) at ff_rc_high
 Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_sc_hd__buf_2; runs in build/crossings/bias_wake/ff_rc_high/spec
 ```
 
@@ -309,168 +317,168 @@ Not a sign-off. Schematic of whelo_bias, whelo_dac, whelo_core_bias, sky130_fd_s
 ### ss_1v62_70c
 
 ```
-core_ring ss_cold temp=70.0: edge=none, idd_pd=-2.1477e-10, idd_pd_ua=0.00021477, freq_mhz=856.69, qedge=1.0606e-07..1.2883e-07, lag_deg=89.873, settle_ns=46.511, idd=-0.0014453, idd_ma=1.4453, lomax=1.6594, lomin=-0.035037, swing_frac=1.046, itail_v=0.83748..0.83748
-core_ring ss_cold itail=32.5u temp=70.0: edge=none, idd_pd=-2.1477e-10, idd_pd_ua=0.00021477, freq_mhz=668.88, qedge=9.9704e-08..1.2886e-07, lag_deg=89.87, settle_ns=67.964, idd=-0.0011283, idd_ma=1.1283, lomax=1.661, lomin=-0.033599, swing_frac=1.0461, itail_v=0.7949..0.79491
-core_ring ss_cold itail=32.5u temp=70.0 vdd=1.62: edge=none, idd_pd=-2.1477e-10, idd_pd_ua=0.00021477, freq_mhz=668.88, qedge=9.9704e-08..1.2886e-07, lag_deg=89.87, settle_ns=67.964, idd=-0.0011283, idd_ma=1.1283, lomax=1.661, lomin=-0.033599, swing_frac=1.0461, itail_v=0.7949..0.79491
-core_ring ss_cold itail=96u temp=70.0: edge=none, idd_pd=-2.1477e-10, idd_pd_ua=0.00021477, freq_mhz=1022.6, qedge=1.1015e-07..1.2922e-07, lag_deg=89.882, settle_ns=28.653, idd=-0.0017717, idd_ma=1.7717, lomax=1.6535, lomin=-0.032723, swing_frac=1.0409, itail_v=0.90926..0.90926
-core_ring ss_cold itail=96u temp=70.0 vdd=1.98: edge=none, idd_pd=-3.3317e-10, idd_pd_ua=0.00033317, freq_mhz=1298.9, qedge=1.1437e-07..1.2938e-07, lag_deg=89.878, settle_ns=28.209, idd=-0.0027629, idd_ma=2.7629, lomax=2.0132, lomin=-0.028409, swing_frac=1.0311, itail_v=0.90928..0.90928
-row ring_centre, missed: 856.689 MHz (at least 970, at most 1030) at ss_cold temp=70.0
-row ring_code0, met: 668.881 MHz (at most 800) at ss_cold itail=32.5u temp=70.0
-row ring_code0_low_supply, met: 668.881 MHz (at most 950) at ss_cold itail=32.5u temp=70.0 vdd=1.62
-row ring_code127, missed: 1022.62 MHz (at least 1100) at ss_cold itail=96u temp=70.0
-row ring_code127_high_supply, met: 1298.9 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
-row ring_lag, met: 89.8732 deg (at least 89.5, at most 90.5) at ss_cold temp=70.0
-row ring_current, missed: 1.44526 mA (at most 1.4) at ss_cold temp=70.0
-row ring_settle, met: 46.5114 ns (at most 50) at ss_cold temp=70.0
-row ring_swing, met: 1.04597 (at least 0.95) at ss_cold temp=70.0
-row ring_tail_voltage, met: 0.837482 V (at least 0.6, at most 0.95) at ss_cold temp=70.0; 2 values from 0.83748 to 0.83748
-row core_pd_current, met: 0.000214772 uA (at most 0.5) at ss_cold temp=70.0
+core_ring ss_cold temp=70.0: edge=none, idd_pd=-1.9335e-10, idd_pd_ua=0.00019335, freq_mhz=925.84, qedge=1.0772e-07..1.2878e-07, lag_deg=89.893, settle_ns=51.12, idd=-0.001369, idd_ma=1.369, lomax=1.6599, lomin=-0.031879, swing_frac=1.0443, itail_v=0.84314..0.84314
+core_ring ss_cold itail=32.5u temp=70.0: edge=none, idd_pd=-1.9335e-10, idd_pd_ua=0.00019335, freq_mhz=715, qedge=1.0118e-07..1.2845e-07, lag_deg=89.894, settle_ns=72.293, idd=-0.0010602, idd_ma=1.0602, lomax=1.6613, lomin=-0.031603, swing_frac=1.045, itail_v=0.79336..0.79336
+core_ring ss_cold itail=32.5u temp=70.0 vdd=1.62: edge=none, idd_pd=-1.9335e-10, idd_pd_ua=0.00019335, freq_mhz=715, qedge=1.0118e-07..1.2845e-07, lag_deg=89.894, settle_ns=72.293, idd=-0.0010602, idd_ma=1.0602, lomax=1.6613, lomin=-0.031603, swing_frac=1.045, itail_v=0.79336..0.79336
+core_ring ss_cold itail=96u temp=70.0: edge=none, idd_pd=-1.9335e-10, idd_pd_ua=0.00019335, freq_mhz=1127.6, qedge=1.1191e-07..1.292e-07, lag_deg=89.904, settle_ns=30.8, idd=-0.001703, idd_ma=1.703, lomax=1.6522, lomin=-0.0078905, swing_frac=1.0247, itail_v=0.92927..0.92927
+core_ring ss_cold itail=96u temp=70.0 vdd=1.98: edge=none, idd_pd=-2.897e-10, idd_pd_ua=0.00028971, freq_mhz=1415.2, qedge=1.1544e-07..1.2922e-07, lag_deg=89.906, settle_ns=31.18, idd=-0.0026375, idd_ma=2.6375, lomax=2.0126, lomin=-0.016299, swing_frac=1.0247, itail_v=0.92929..0.92929
+row ring_centre, missed: 925.84 MHz (at least 970, at most 1030) at ss_cold temp=70.0
+row ring_code0, met: 714.998 MHz (at most 800) at ss_cold itail=32.5u temp=70.0
+row ring_code0_low_supply, met: 714.998 MHz (at most 950) at ss_cold itail=32.5u temp=70.0 vdd=1.62
+row ring_code127, met: 1127.61 MHz (at least 1100) at ss_cold itail=96u temp=70.0
+row ring_code127_high_supply, met: 1415.24 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
+row ring_lag, met: 89.8933 deg (at least 89.5, at most 90.5) at ss_cold temp=70.0
+row ring_current, met: 1.36899 mA (at most 1.4) at ss_cold temp=70.0
+row ring_settle, missed: 51.1195 ns (at most 50) at ss_cold temp=70.0
+row ring_swing, met: 1.04429 (at least 0.95) at ss_cold temp=70.0
+row ring_tail_voltage, met: 0.8431372 V (at least 0.6, at most 0.95) at ss_cold temp=70.0; 2 values from 0.84314 to 0.84314
+row core_pd_current, met: 0.000193354 uA (at most 0.5) at ss_cold temp=70.0
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ss_1v62_70c/spec
 ```
 
 ### ss_1v98_0c
 
 ```
-core_ring ss_cold vdd=1.98: edge=none, idd_pd=-2.3751e-10, idd_pd_ua=0.00023751, freq_mhz=955.83, qedge=1.0863e-07..1.2903e-07, lag_deg=89.862, settle_ns=46.891, idd=-0.0019944, idd_ma=1.9944, lomax=2.0214, lomin=-0.033103, swing_frac=1.0376, itail_v=0.85733..0.85734
-core_ring ss_cold itail=32.5u vdd=1.98: edge=none, idd_pd=-2.3751e-10, idd_pd_ua=0.00023751, freq_mhz=682.57, qedge=1.0017e-07..1.2873e-07, lag_deg=89.853, settle_ns=66.459, idd=-0.0014463, idd_ma=1.4463, lomax=2.0218, lomin=-0.029689, swing_frac=1.0361, itail_v=0.81957
-core_ring ss_cold itail=96u vdd=1.98: edge=none, idd_pd=-2.3751e-10, idd_pd_ua=0.00023751, freq_mhz=1323.9, qedge=1.1453e-07..1.2926e-07, lag_deg=89.874, settle_ns=29.248, idd=-0.0027506, idd_ma=2.7506, lomax=2.0171, lomin=-0.034885, swing_frac=1.0364, itail_v=0.92102..0.92102
-row ring_centre, missed: 955.831 MHz (at least 970, at most 1030) at ss_cold vdd=1.98
-row ring_code0, met: 682.566 MHz (at most 800) at ss_cold itail=32.5u vdd=1.98
-row ring_code0_low_supply, met: 682.566 MHz (at most 950) at ss_cold itail=32.5u vdd=1.98
-row ring_code127, met: 1323.86 MHz (at least 1100) at ss_cold itail=96u vdd=1.98
-row ring_code127_high_supply, met: 1323.86 MHz (at least 1100) at ss_cold itail=96u vdd=1.98
-row ring_lag, met: 89.8624 deg (at least 89.5, at most 90.5) at ss_cold vdd=1.98
-row ring_current, missed: 1.99437 mA (at most 1.4) at ss_cold vdd=1.98
-row ring_settle, met: 46.8912 ns (at most 50) at ss_cold vdd=1.98
-row ring_swing, met: 1.03765 (at least 0.95) at ss_cold vdd=1.98
-row ring_tail_voltage, met: 0.8573354 V (at least 0.6, at most 0.95) at ss_cold vdd=1.98; 2 values from 0.85733 to 0.85734
-row core_pd_current, met: 0.000237511 uA (at most 0.5) at ss_cold vdd=1.98
+core_ring ss_cold vdd=1.98: edge=none, idd_pd=-2.0405e-10, idd_pd_ua=0.00020405, freq_mhz=1031.4, qedge=1.1007e-07..1.2898e-07, lag_deg=89.888, settle_ns=49.447, idd=-0.0018927, idd_ma=1.8926, lomax=2.0219, lomin=-0.030732, swing_frac=1.0367, itail_v=0.8621..0.8621
+core_ring ss_cold itail=32.5u vdd=1.98: edge=none, idd_pd=-2.0405e-10, idd_pd_ua=0.00020405, freq_mhz=727.34, qedge=1.0162e-07..1.2842e-07, lag_deg=89.879, settle_ns=68.742, idd=-0.0013614, idd_ma=1.3614, lomax=2.0217, lomin=-0.027195, swing_frac=1.0348, itail_v=0.81814..0.81814
+core_ring ss_cold itail=96u vdd=1.98: edge=none, idd_pd=-2.0405e-10, idd_pd_ua=0.00020405, freq_mhz=1453.8, qedge=1.1578e-07..1.2919e-07, lag_deg=89.896, settle_ns=31.846, idd=-0.0026421, idd_ma=2.6421, lomax=2.0159, lomin=-0.029157, swing_frac=1.0328, itail_v=0.93753..0.93753
+row ring_centre, missed: 1031.38 MHz (at least 970, at most 1030) at ss_cold vdd=1.98
+row ring_code0, met: 727.344 MHz (at most 800) at ss_cold itail=32.5u vdd=1.98
+row ring_code0_low_supply, met: 727.344 MHz (at most 950) at ss_cold itail=32.5u vdd=1.98
+row ring_code127, met: 1453.75 MHz (at least 1100) at ss_cold itail=96u vdd=1.98
+row ring_code127_high_supply, met: 1453.75 MHz (at least 1100) at ss_cold itail=96u vdd=1.98
+row ring_lag, met: 89.8881 deg (at least 89.5, at most 90.5) at ss_cold vdd=1.98
+row ring_current, missed: 1.89265 mA (at most 1.4) at ss_cold vdd=1.98
+row ring_settle, met: 49.4471 ns (at most 50) at ss_cold vdd=1.98
+row ring_swing, met: 1.03669 (at least 0.95) at ss_cold vdd=1.98
+row ring_tail_voltage, met: 0.8620964 V (at least 0.6, at most 0.95) at ss_cold vdd=1.98; 2 values from 0.8621 to 0.8621
+row core_pd_current, met: 0.000204052 uA (at most 0.5) at ss_cold vdd=1.98
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ss_1v98_0c/spec
 ```
 
 ### ss_1v98_70c
 
 ```
-core_ring ss_cold temp=70.0 vdd=1.98: edge=none, idd_pd=-3.3317e-10, idd_pd_ua=0.00033317, freq_mhz=971.13, qedge=1.0896e-07..1.2904e-07, lag_deg=89.866, settle_ns=45.817, idd=-0.0020731, idd_ma=2.0731, lomax=2.017, lomin=-0.028594, swing_frac=1.0331, itail_v=0.83749..0.83749
-core_ring ss_cold itail=32.5u temp=70.0 vdd=1.98: edge=none, idd_pd=-3.3317e-10, idd_pd_ua=0.00033317, freq_mhz=705.4, qedge=1.0116e-07..1.2881e-07, lag_deg=89.854, settle_ns=64.347, idd=-0.0015345, idd_ma=1.5345, lomax=2.0165, lomin=-0.025461, swing_frac=1.0313, itail_v=0.79492..0.79492
-core_ring ss_cold itail=96u temp=70.0 vdd=1.98: edge=none, idd_pd=-3.3317e-10, idd_pd_ua=0.00033317, freq_mhz=1298.9, qedge=1.1437e-07..1.2938e-07, lag_deg=89.878, settle_ns=28.209, idd=-0.0027629, idd_ma=2.7629, lomax=2.0132, lomin=-0.028409, swing_frac=1.0311, itail_v=0.90928..0.90928
-row ring_centre, met: 971.128 MHz (at least 970, at most 1030) at ss_cold temp=70.0 vdd=1.98
-row ring_code0, met: 705.4 MHz (at most 800) at ss_cold itail=32.5u temp=70.0 vdd=1.98
-row ring_code0_low_supply, met: 705.4 MHz (at most 950) at ss_cold itail=32.5u temp=70.0 vdd=1.98
-row ring_code127, met: 1298.9 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
-row ring_code127_high_supply, met: 1298.9 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
-row ring_lag, met: 89.8663 deg (at least 89.5, at most 90.5) at ss_cold temp=70.0 vdd=1.98
-row ring_current, missed: 2.0731 mA (at most 1.4) at ss_cold temp=70.0 vdd=1.98
-row ring_settle, met: 45.8171 ns (at most 50) at ss_cold temp=70.0 vdd=1.98
-row ring_swing, met: 1.03314 (at least 0.95) at ss_cold temp=70.0 vdd=1.98
-row ring_tail_voltage, met: 0.8374944 V (at least 0.6, at most 0.95) at ss_cold temp=70.0 vdd=1.98; 2 values from 0.83749 to 0.83749
-row core_pd_current, met: 0.000333166 uA (at most 0.5) at ss_cold temp=70.0 vdd=1.98
+core_ring ss_cold temp=70.0 vdd=1.98: edge=none, idd_pd=-2.897e-10, idd_pd_ua=0.00028971, freq_mhz=1042.2, qedge=1.1024e-07..1.2895e-07, lag_deg=89.888, settle_ns=47.622, idd=-0.0019592, idd_ma=1.9592, lomax=2.0174, lomin=-0.02602, swing_frac=1.032, itail_v=0.8432
+core_ring ss_cold itail=32.5u temp=70.0 vdd=1.98: edge=none, idd_pd=-2.897e-10, idd_pd_ua=0.00028971, freq_mhz=747.26, qedge=1.0263e-07..1.2873e-07, lag_deg=89.879, settle_ns=60.018, idd=-0.0014388, idd_ma=1.4388, lomax=2.0165, lomin=-0.022997, swing_frac=1.0301, itail_v=0.79337..0.79337
+core_ring ss_cold itail=96u temp=70.0 vdd=1.98: edge=none, idd_pd=-2.897e-10, idd_pd_ua=0.00028971, freq_mhz=1415.2, qedge=1.1544e-07..1.2922e-07, lag_deg=89.906, settle_ns=31.18, idd=-0.0026375, idd_ma=2.6375, lomax=2.0126, lomin=-0.016299, swing_frac=1.0247, itail_v=0.92929..0.92929
+row ring_centre, missed: 1042.25 MHz (at least 970, at most 1030) at ss_cold temp=70.0 vdd=1.98
+row ring_code0, met: 747.261 MHz (at most 800) at ss_cold itail=32.5u temp=70.0 vdd=1.98
+row ring_code0_low_supply, met: 747.261 MHz (at most 950) at ss_cold itail=32.5u temp=70.0 vdd=1.98
+row ring_code127, met: 1415.24 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
+row ring_code127_high_supply, met: 1415.24 MHz (at least 1100) at ss_cold itail=96u temp=70.0 vdd=1.98
+row ring_lag, met: 89.8879 deg (at least 89.5, at most 90.5) at ss_cold temp=70.0 vdd=1.98
+row ring_current, missed: 1.9592 mA (at most 1.4) at ss_cold temp=70.0 vdd=1.98
+row ring_settle, met: 47.6221 ns (at most 50) at ss_cold temp=70.0 vdd=1.98
+row ring_swing, met: 1.03203 (at least 0.95) at ss_cold temp=70.0 vdd=1.98
+row ring_tail_voltage, met: 0.843197 V (at least 0.6, at most 0.95) at ss_cold temp=70.0 vdd=1.98
+row core_pd_current, met: 0.000289705 uA (at most 0.5) at ss_cold temp=70.0 vdd=1.98
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ss_1v98_70c/spec
 ```
 
 ### ff_1v62_70c
 
 ```
-core_ring ff_hot vdd=1.62: edge=none, idd_pd=-7.0929e-10, idd_pd_ua=0.00070929, freq_mhz=1027.5, qedge=1.1003e-07..1.2901e-07, lag_deg=89.87, settle_ns=46.329, idd=-0.0017753, idd_ma=1.7753, lomax=1.6574, lomin=-0.027732, swing_frac=1.0402, itail_v=0.79925..0.79925
-core_ring ff_hot itail=32.5u vdd=1.62: edge=none, idd_pd=-7.0929e-10, idd_pd_ua=0.00070929, freq_mhz=771.03, qedge=1.0318e-07..1.2847e-07, lag_deg=89.859, settle_ns=65.182, idd=-0.0013491, idd_ma=1.3491, lomax=1.6583, lomin=-0.025193, swing_frac=1.0392, itail_v=0.7587..0.7587
-core_ring ff_hot itail=96u vdd=1.62: edge=none, idd_pd=-7.0929e-10, idd_pd_ua=0.00070929, freq_mhz=1294.6, qedge=1.1428e-07..1.2934e-07, lag_deg=89.882, settle_ns=27.907, idd=-0.0022533, idd_ma=2.2533, lomax=1.6486, lomin=-0.025048, swing_frac=1.0331, itail_v=0.86674..0.86674
-row ring_centre, met: 1027.52 MHz (at least 970, at most 1030) at ff_hot vdd=1.62
-row ring_code0, met: 771.034 MHz (at most 800) at ff_hot itail=32.5u vdd=1.62
-row ring_code0_low_supply, met: 771.034 MHz (at most 950) at ff_hot itail=32.5u vdd=1.62
-row ring_code127, met: 1294.61 MHz (at least 1100) at ff_hot itail=96u vdd=1.62
-row ring_code127_high_supply, met: 1294.61 MHz (at least 1100) at ff_hot itail=96u vdd=1.62
-row ring_lag, met: 89.8701 deg (at least 89.5, at most 90.5) at ff_hot vdd=1.62
-row ring_current, missed: 1.77526 mA (at most 1.4) at ff_hot vdd=1.62
-row ring_settle, met: 46.3289 ns (at most 50) at ff_hot vdd=1.62
-row ring_swing, met: 1.04019 (at least 0.95) at ff_hot vdd=1.62
-row ring_tail_voltage, met: 0.7992545 V (at least 0.6, at most 0.95) at ff_hot vdd=1.62; 2 values from 0.79925 to 0.79925
-row core_pd_current, met: 0.000709289 uA (at most 0.5) at ff_hot vdd=1.62
+core_ring ff_hot vdd=1.62: edge=none, idd_pd=-5.806e-10, idd_pd_ua=0.0005806, freq_mhz=1118.3, qedge=1.115e-07..1.2894e-07, lag_deg=89.89, settle_ns=49.1, idd=-0.0017004, idd_ma=1.7004, lomax=1.6572, lomin=-0.02418, swing_frac=1.0379, itail_v=0.79895..0.79895
+core_ring ff_hot itail=32.5u vdd=1.62: edge=none, idd_pd=-5.806e-10, idd_pd_ua=0.0005806, freq_mhz=829.51, qedge=1.0542e-07..1.2893e-07, lag_deg=89.888, settle_ns=68.68, idd=-0.0012837, idd_ma=1.2837, lomax=1.6583, lomin=-0.022762, swing_frac=1.0377, itail_v=0.75126
+core_ring ff_hot itail=96u vdd=1.62: edge=none, idd_pd=-5.806e-10, idd_pd_ua=0.0005806, freq_mhz=1441.6, qedge=1.1564e-07..1.2916e-07, lag_deg=89.904, settle_ns=30.467, idd=-0.0021873, idd_ma=2.1873, lomax=1.6453, lomin=0.011241, swing_frac=1.0087, itail_v=0.88079..0.88079
+row ring_centre, missed: 1118.31 MHz (at least 970, at most 1030) at ff_hot vdd=1.62
+row ring_code0, missed: 829.514 MHz (at most 800) at ff_hot itail=32.5u vdd=1.62
+row ring_code0_low_supply, met: 829.514 MHz (at most 950) at ff_hot itail=32.5u vdd=1.62
+row ring_code127, met: 1441.61 MHz (at least 1100) at ff_hot itail=96u vdd=1.62
+row ring_code127_high_supply, met: 1441.61 MHz (at least 1100) at ff_hot itail=96u vdd=1.62
+row ring_lag, met: 89.8903 deg (at least 89.5, at most 90.5) at ff_hot vdd=1.62
+row ring_current, missed: 1.70039 mA (at most 1.4) at ff_hot vdd=1.62
+row ring_settle, met: 49.0998 ns (at most 50) at ff_hot vdd=1.62
+row ring_swing, met: 1.03788 (at least 0.95) at ff_hot vdd=1.62
+row ring_tail_voltage, met: 0.7989514 V (at least 0.6, at most 0.95) at ff_hot vdd=1.62; 2 values from 0.79895 to 0.79895
+row core_pd_current, met: 0.000580597 uA (at most 0.5) at ff_hot vdd=1.62
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ff_1v62_70c/spec
 ```
 
 ### ff_1v62_0c
 
 ```
-core_ring ff_hot temp=0.0 vdd=1.62: edge=none, idd_pd=-1.5002e-10, idd_pd_ua=0.00015002, freq_mhz=997.65, qedge=1.0955e-07..1.2909e-07, lag_deg=89.863, settle_ns=48.558, idd=-0.0016765, idd_ma=1.6765, lomax=1.6618, lomin=-0.034958, swing_frac=1.0474, itail_v=0.8194..0.8194
-core_ring ff_hot itail=32.5u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.5002e-10, idd_pd_ua=0.00015002, freq_mhz=733.97, qedge=1.0234e-07..1.2891e-07, lag_deg=89.861, settle_ns=68.895, idd=-0.0012447, idd_ma=1.2447, lomax=1.6635, lomin=-0.032126, swing_frac=1.0467, itail_v=0.78346..0.78346
-core_ring ff_hot itail=96u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.5002e-10, idd_pd_ua=0.00015002, freq_mhz=1297.3, qedge=1.1413e-07..1.2916e-07, lag_deg=89.877, settle_ns=29.055, idd=-0.0021931, idd_ma=2.1931, lomax=1.6477, lomin=-0.034706, swing_frac=1.0385, itail_v=0.87938..0.87938
-row ring_centre, met: 997.651 MHz (at least 970, at most 1030) at ff_hot temp=0.0 vdd=1.62
-row ring_code0, met: 733.972 MHz (at most 800) at ff_hot itail=32.5u temp=0.0 vdd=1.62
-row ring_code0_low_supply, met: 733.972 MHz (at most 950) at ff_hot itail=32.5u temp=0.0 vdd=1.62
-row ring_code127, met: 1297.3 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.62
-row ring_code127_high_supply, met: 1297.3 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.62
-row ring_lag, met: 89.8631 deg (at least 89.5, at most 90.5) at ff_hot temp=0.0 vdd=1.62
-row ring_current, missed: 1.67652 mA (at most 1.4) at ff_hot temp=0.0 vdd=1.62
-row ring_settle, met: 48.5581 ns (at most 50) at ff_hot temp=0.0 vdd=1.62
-row ring_swing, met: 1.04741 (at least 0.95) at ff_hot temp=0.0 vdd=1.62
-row ring_tail_voltage, met: 0.819398 V (at least 0.6, at most 0.95) at ff_hot temp=0.0 vdd=1.62; 2 values from 0.8194 to 0.8194
-row core_pd_current, met: 0.000150019 uA (at most 0.5) at ff_hot temp=0.0 vdd=1.62
+core_ring ff_hot temp=0.0 vdd=1.62: edge=none, idd_pd=-1.3442e-10, idd_pd_ua=0.00013442, freq_mhz=1094, qedge=1.1116e-07..1.2899e-07, lag_deg=89.892, settle_ns=51.027, idd=-0.0016126, idd_ma=1.6126, lomax=1.6612, lomin=-0.032561, swing_frac=1.0455, itail_v=0.81911..0.81911
+core_ring ff_hot itail=32.5u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.3442e-10, idd_pd_ua=0.00013442, freq_mhz=795, qedge=1.0405e-07..1.2857e-07, lag_deg=89.88, settle_ns=72.258, idd=-0.0011879, idd_ma=1.1879, lomax=1.6636, lomin=-0.030123, swing_frac=1.0455, itail_v=0.77688..0.77688
+core_ring ff_hot itail=96u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.3442e-10, idd_pd_ua=0.00013442, freq_mhz=1458.2, qedge=1.1599e-07..1.2936e-07, lag_deg=89.9, settle_ns=31.22, idd=-0.0021418, idd_ma=2.1418, lomax=1.6398, lomin=-0.017342, swing_frac=1.023, itail_v=0.89111..0.89111
+row ring_centre, missed: 1094 MHz (at least 970, at most 1030) at ff_hot temp=0.0 vdd=1.62
+row ring_code0, met: 794.998 MHz (at most 800) at ff_hot itail=32.5u temp=0.0 vdd=1.62
+row ring_code0_low_supply, met: 794.998 MHz (at most 950) at ff_hot itail=32.5u temp=0.0 vdd=1.62
+row ring_code127, met: 1458.2 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.62
+row ring_code127_high_supply, met: 1458.2 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.62
+row ring_lag, met: 89.8917 deg (at least 89.5, at most 90.5) at ff_hot temp=0.0 vdd=1.62
+row ring_current, missed: 1.61256 mA (at most 1.4) at ff_hot temp=0.0 vdd=1.62
+row ring_settle, missed: 51.027 ns (at most 50) at ff_hot temp=0.0 vdd=1.62
+row ring_swing, met: 1.04554 (at least 0.95) at ff_hot temp=0.0 vdd=1.62
+row ring_tail_voltage, met: 0.8191144 V (at least 0.6, at most 0.95) at ff_hot temp=0.0 vdd=1.62; 2 values from 0.81911 to 0.81911
+row core_pd_current, met: 0.000134422 uA (at most 0.5) at ff_hot temp=0.0 vdd=1.62
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ff_1v62_0c/spec
 ```
 
 ### ff_1v98_0c
 
 ```
-core_ring ff_hot temp=0.0: edge=none, idd_pd=-2.6776e-10, idd_pd_ua=0.00026776, freq_mhz=1069, qedge=1.1093e-07..1.2917e-07, lag_deg=89.857, settle_ns=45.647, idd=-0.0023227, idd_ma=2.3227, lomax=2.0179, lomin=-0.025667, swing_frac=1.0321, itail_v=0.81939
-core_ring ff_hot itail=32.5u temp=0.0: edge=none, idd_pd=-2.6776e-10, idd_pd_ua=0.00026776, freq_mhz=746.85, qedge=1.0222e-07..1.2833e-07, lag_deg=89.844, settle_ns=63.65, idd=-0.0016639, idd_ma=1.6639, lomax=2.0177, lomin=-0.022302, swing_frac=1.0303, itail_v=0.78346..0.78346
-core_ring ff_hot itail=32.5u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.5002e-10, idd_pd_ua=0.00015002, freq_mhz=733.97, qedge=1.0234e-07..1.2891e-07, lag_deg=89.861, settle_ns=68.895, idd=-0.0012447, idd_ma=1.2447, lomax=1.6635, lomin=-0.032126, swing_frac=1.0467, itail_v=0.78346..0.78346
-core_ring ff_hot itail=96u temp=0.0: edge=none, idd_pd=-2.6776e-10, idd_pd_ua=0.00026776, freq_mhz=1548.1, qedge=1.1677e-07..1.2936e-07, lag_deg=89.875, settle_ns=28.318, idd=-0.0032955, idd_ma=3.2955, lomax=2.0129, lomin=-0.028113, swing_frac=1.0308, itail_v=0.87936..0.87936
-core_ring ff_hot itail=96u temp=0.0 vdd=1.98: edge=none, idd_pd=-2.6776e-10, idd_pd_ua=0.00026776, freq_mhz=1548.1, qedge=1.1677e-07..1.2936e-07, lag_deg=89.875, settle_ns=28.318, idd=-0.0032955, idd_ma=3.2955, lomax=2.0129, lomin=-0.028113, swing_frac=1.0308, itail_v=0.87936..0.87936
-row ring_centre, missed: 1069.03 MHz (at least 970, at most 1030) at ff_hot temp=0.0
-row ring_code0, met: 746.846 MHz (at most 800) at ff_hot itail=32.5u temp=0.0
-row ring_code0_low_supply, met: 733.972 MHz (at most 950) at ff_hot itail=32.5u temp=0.0 vdd=1.62
-row ring_code127, met: 1548.07 MHz (at least 1100) at ff_hot itail=96u temp=0.0
-row ring_code127_high_supply, met: 1548.07 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.98
-row ring_lag, met: 89.8566 deg (at least 89.5, at most 90.5) at ff_hot temp=0.0
-row ring_current, missed: 2.32274 mA (at most 1.4) at ff_hot temp=0.0
-row ring_settle, met: 45.6471 ns (at most 50) at ff_hot temp=0.0
-row ring_swing, met: 1.0321 (at least 0.95) at ff_hot temp=0.0
-row ring_tail_voltage, met: 0.819389 V (at least 0.6, at most 0.95) at ff_hot temp=0.0
-row core_pd_current, met: 0.000267764 uA (at most 0.5) at ff_hot temp=0.0
+core_ring ff_hot temp=0.0: edge=none, idd_pd=-2.424e-10, idd_pd_ua=0.00024241, freq_mhz=1158.2, qedge=1.1233e-07..1.2916e-07, lag_deg=89.879, settle_ns=47.062, idd=-0.0022266, idd_ma=2.2266, lomax=2.0184, lomin=-0.023243, swing_frac=1.0311, itail_v=0.81908..0.81908
+core_ring ff_hot itail=32.5u temp=0.0: edge=none, idd_pd=-2.424e-10, idd_pd_ua=0.00024241, freq_mhz=790.84, qedge=1.04e-07..1.2866e-07, lag_deg=89.868, settle_ns=60.721, idd=-0.0015714, idd_ma=1.5715, lomax=2.0177, lomin=-0.020019, swing_frac=1.0291, itail_v=0.77686
+core_ring ff_hot itail=32.5u temp=0.0 vdd=1.62: edge=none, idd_pd=-1.3442e-10, idd_pd_ua=0.00013442, freq_mhz=795, qedge=1.0405e-07..1.2857e-07, lag_deg=89.88, settle_ns=72.258, idd=-0.0011879, idd_ma=1.1879, lomax=1.6636, lomin=-0.030123, swing_frac=1.0455, itail_v=0.77688..0.77688
+core_ring ff_hot itail=96u temp=0.0: edge=none, idd_pd=-2.424e-10, idd_pd_ua=0.00024241, freq_mhz=1712.8, qedge=1.1806e-07..1.2944e-07, lag_deg=89.899, settle_ns=30.632, idd=-0.0031977, idd_ma=3.1977, lomax=2.0099, lomin=-0.0213, swing_frac=1.0259, itail_v=0.8911..0.8911
+core_ring ff_hot itail=96u temp=0.0 vdd=1.98: edge=none, idd_pd=-2.424e-10, idd_pd_ua=0.00024241, freq_mhz=1712.8, qedge=1.1806e-07..1.2944e-07, lag_deg=89.899, settle_ns=30.632, idd=-0.0031977, idd_ma=3.1977, lomax=2.0099, lomin=-0.0213, swing_frac=1.0259, itail_v=0.8911..0.8911
+row ring_centre, missed: 1158.21 MHz (at least 970, at most 1030) at ff_hot temp=0.0
+row ring_code0, met: 790.836 MHz (at most 800) at ff_hot itail=32.5u temp=0.0
+row ring_code0_low_supply, met: 794.998 MHz (at most 950) at ff_hot itail=32.5u temp=0.0 vdd=1.62
+row ring_code127, met: 1712.78 MHz (at least 1100) at ff_hot itail=96u temp=0.0
+row ring_code127_high_supply, met: 1712.78 MHz (at least 1100) at ff_hot itail=96u temp=0.0 vdd=1.98
+row ring_lag, met: 89.8786 deg (at least 89.5, at most 90.5) at ff_hot temp=0.0
+row ring_current, missed: 2.22657 mA (at most 1.4) at ff_hot temp=0.0
+row ring_settle, met: 47.0621 ns (at most 50) at ff_hot temp=0.0
+row ring_swing, met: 1.03111 (at least 0.95) at ff_hot temp=0.0
+row ring_tail_voltage, met: 0.819083 V (at least 0.6, at most 0.95) at ff_hot temp=0.0; 2 values from 0.81908 to 0.81908
+row core_pd_current, met: 0.000242405 uA (at most 0.5) at ff_hot temp=0.0
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ff_1v98_0c/spec
 ```
 
 ### ss_rc_low
 
 ```
-core_ring ss_rc_low: edge=none, idd_pd=-1.3212e-10, idd_pd_ua=0.00013212, freq_mhz=829.08, qedge=1.0528e-07..1.288e-07, lag_deg=89.869, settle_ns=49.249, idd=-0.001368, idd_ma=1.368, lomax=1.6642, lomin=-0.042727, swing_frac=1.0537, itail_v=0.85733..0.85733
-core_ring ss_rc_low itail=32.5u: edge=none, idd_pd=-1.3212e-10, idd_pd_ua=0.00013212, freq_mhz=632.68, qedge=9.7809e-08..1.2863e-07, lag_deg=89.863, settle_ns=70.949, idd=-0.0010433, idd_ma=1.0433, lomax=1.6666, lomin=-0.041135, swing_frac=1.0542, itail_v=0.81957..0.81957
-core_ring ss_rc_low itail=32.5u vdd=1.62: edge=none, idd_pd=-1.3212e-10, idd_pd_ua=0.00013212, freq_mhz=632.68, qedge=9.7809e-08..1.2863e-07, lag_deg=89.863, settle_ns=70.949, idd=-0.0010433, idd_ma=1.0433, lomax=1.6666, lomin=-0.041135, swing_frac=1.0542, itail_v=0.81957..0.81957
-core_ring ss_rc_low itail=96u: edge=none, idd_pd=-1.3212e-10, idd_pd_ua=0.00013212, freq_mhz=1014.7, qedge=1.0973e-07..1.2895e-07, lag_deg=89.875, settle_ns=29.233, idd=-0.001716, idd_ma=1.716, lomax=1.6541, lomin=-0.041714, swing_frac=1.0468, itail_v=0.92101..0.92101
-core_ring ss_rc_low itail=96u vdd=1.98: edge=none, idd_pd=-2.3751e-10, idd_pd_ua=0.00023751, freq_mhz=1323.9, qedge=1.1453e-07..1.2926e-07, lag_deg=89.874, settle_ns=29.248, idd=-0.0027506, idd_ma=2.7506, lomax=2.0171, lomin=-0.034885, swing_frac=1.0364, itail_v=0.92102..0.92102
-row ring_centre, missed: 829.084 MHz (at least 970, at most 1030) at ss_rc_low
-row ring_code0, met: 632.679 MHz (at most 800) at ss_rc_low itail=32.5u
-row ring_code0_low_supply, met: 632.679 MHz (at most 950) at ss_rc_low itail=32.5u vdd=1.62
-row ring_code127, missed: 1014.69 MHz (at least 1100) at ss_rc_low itail=96u
-row ring_code127_high_supply, met: 1323.86 MHz (at least 1100) at ss_rc_low itail=96u vdd=1.98
-row ring_lag, met: 89.8694 deg (at least 89.5, at most 90.5) at ss_rc_low
-row ring_current, met: 1.36804 mA (at most 1.4) at ss_rc_low
-row ring_settle, met: 49.2494 ns (at most 50) at ss_rc_low
-row ring_swing, met: 1.05367 (at least 0.95) at ss_rc_low
-row ring_tail_voltage, met: 0.857331 V (at least 0.6, at most 0.95) at ss_rc_low; 2 values from 0.85733 to 0.85733
-row core_pd_current, met: 0.000132117 uA (at most 0.5) at ss_rc_low
+core_ring ss_rc_low: edge=none, idd_pd=-1.1727e-10, idd_pd_ua=0.00011727, freq_mhz=907.34, qedge=1.0746e-07..1.2895e-07, lag_deg=89.893, settle_ns=52.319, idd=-0.0013065, idd_ma=1.3065, lomax=1.6645, lomin=-0.040597, swing_frac=1.0525, itail_v=0.86207..0.86207
+core_ring ss_rc_low itail=32.5u: edge=none, idd_pd=-1.1727e-10, idd_pd_ua=0.00011727, freq_mhz=682.08, qedge=9.9917e-08..1.285e-07, lag_deg=89.892, settle_ns=75.02, idd=-0.00098557, idd_ma=0.98557, lomax=1.6671, lomin=-0.03961, swing_frac=1.0536, itail_v=0.81814..0.81814
+core_ring ss_rc_low itail=32.5u vdd=1.62: edge=none, idd_pd=-1.1727e-10, idd_pd_ua=0.00011727, freq_mhz=682.08, qedge=9.9917e-08..1.285e-07, lag_deg=89.892, settle_ns=75.02, idd=-0.00098557, idd_ma=0.98557, lomax=1.6671, lomin=-0.03961, swing_frac=1.0536, itail_v=0.81814..0.81814
+core_ring ss_rc_low itail=96u: edge=none, idd_pd=-1.1727e-10, idd_pd_ua=0.00011727, freq_mhz=1135.9, qedge=1.1211e-07..1.2927e-07, lag_deg=89.903, settle_ns=31.89, idd=-0.0016647, idd_ma=1.6647, lomax=1.649, lomin=-0.025098, swing_frac=1.0334, itail_v=0.9375..0.9375
+core_ring ss_rc_low itail=96u vdd=1.98: edge=none, idd_pd=-2.0405e-10, idd_pd_ua=0.00020405, freq_mhz=1453.8, qedge=1.1578e-07..1.2919e-07, lag_deg=89.896, settle_ns=31.846, idd=-0.0026421, idd_ma=2.6421, lomax=2.0159, lomin=-0.029157, swing_frac=1.0328, itail_v=0.93753..0.93753
+row ring_centre, missed: 907.338 MHz (at least 970, at most 1030) at ss_rc_low
+row ring_code0, met: 682.08 MHz (at most 800) at ss_rc_low itail=32.5u
+row ring_code0_low_supply, met: 682.08 MHz (at most 950) at ss_rc_low itail=32.5u vdd=1.62
+row ring_code127, met: 1135.89 MHz (at least 1100) at ss_rc_low itail=96u
+row ring_code127_high_supply, met: 1453.75 MHz (at least 1100) at ss_rc_low itail=96u vdd=1.98
+row ring_lag, met: 89.8926 deg (at least 89.5, at most 90.5) at ss_rc_low
+row ring_current, met: 1.30651 mA (at most 1.4) at ss_rc_low
+row ring_settle, missed: 52.3185 ns (at most 50) at ss_rc_low
+row ring_swing, met: 1.05251 (at least 0.95) at ss_rc_low
+row ring_tail_voltage, met: 0.8620724 V (at least 0.6, at most 0.95) at ss_rc_low; 2 values from 0.86207 to 0.86207
+row core_pd_current, met: 0.000117271 uA (at most 0.5) at ss_rc_low
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ss_rc_low/spec
 ```
 
 ### ff_rc_high
 
 ```
-core_ring ff_rc_high: edge=none, idd_pd=-9.8493e-10, idd_pd_ua=0.00098493, freq_mhz=1084.3, qedge=1.1093e-07..1.2892e-07, lag_deg=89.864, settle_ns=43.978, idd=-0.0024369, idd_ma=2.4369, lomax=2.0147, lomin=-0.023146, swing_frac=1.0292, itail_v=0.79925..0.79925
-core_ring ff_rc_high itail=32.5u: edge=none, idd_pd=-9.8493e-10, idd_pd_ua=0.00098493, freq_mhz=762.05, qedge=1.03e-07..1.2859e-07, lag_deg=89.85, settle_ns=54.257, idd=-0.0017734, idd_ma=1.7734, lomax=2.0141, lomin=-0.020016, swing_frac=1.0273, itail_v=0.7587..0.7587
-core_ring ff_rc_high itail=32.5u vdd=1.62: edge=none, idd_pd=-7.0929e-10, idd_pd_ua=0.00070929, freq_mhz=771.03, qedge=1.0318e-07..1.2847e-07, lag_deg=89.859, settle_ns=65.182, idd=-0.0013491, idd_ma=1.3491, lomax=1.6583, lomin=-0.025193, swing_frac=1.0392, itail_v=0.7587..0.7587
-core_ring ff_rc_high itail=96u: edge=none, idd_pd=-9.8493e-10, idd_pd_ua=0.00098493, freq_mhz=1530.3, qedge=1.1645e-07..1.2919e-07, lag_deg=89.883, settle_ns=28.195, idd=-0.0033534, idd_ma=3.3534, lomax=2.0104, lomin=-0.023108, swing_frac=1.027, itail_v=0.86675
-core_ring ff_rc_high itail=96u vdd=1.98: edge=none, idd_pd=-9.8493e-10, idd_pd_ua=0.00098493, freq_mhz=1530.3, qedge=1.1645e-07..1.2919e-07, lag_deg=89.883, settle_ns=28.195, idd=-0.0033534, idd_ma=3.3534, lomax=2.0104, lomin=-0.023108, swing_frac=1.027, itail_v=0.86675
-row ring_centre, missed: 1084.3 MHz (at least 970, at most 1030) at ff_rc_high
-row ring_code0, met: 762.053 MHz (at most 800) at ff_rc_high itail=32.5u
-row ring_code0_low_supply, met: 771.034 MHz (at most 950) at ff_rc_high itail=32.5u vdd=1.62
-row ring_code127, met: 1530.32 MHz (at least 1100) at ff_rc_high itail=96u
-row ring_code127_high_supply, met: 1530.32 MHz (at least 1100) at ff_rc_high itail=96u vdd=1.98
-row ring_lag, met: 89.8639 deg (at least 89.5, at most 90.5) at ff_rc_high
-row ring_current, missed: 2.43692 mA (at most 1.4) at ff_rc_high
-row ring_settle, met: 43.9784 ns (at most 50) at ff_rc_high
-row ring_swing, met: 1.0292 (at least 0.95) at ff_rc_high
-row ring_tail_voltage, met: 0.799249 V (at least 0.6, at most 0.95) at ff_rc_high; 2 values from 0.79925 to 0.79925
-row core_pd_current, met: 0.000984931 uA (at most 0.5) at ff_rc_high
+core_ring ff_rc_high: edge=none, idd_pd=-8.0045e-10, idd_pd_ua=0.00080045, freq_mhz=1164.9, qedge=1.1231e-07..1.2904e-07, lag_deg=89.884, settle_ns=44.72, idd=-0.0023231, idd_ma=2.3231, lomax=2.0152, lomin=-0.020556, swing_frac=1.0282, itail_v=0.79896
+core_ring ff_rc_high itail=32.5u: edge=none, idd_pd=-8.0045e-10, idd_pd_ua=0.00080045, freq_mhz=795.11, qedge=1.0426e-07..1.2878e-07, lag_deg=89.875, settle_ns=59.281, idd=-0.0016602, idd_ma=1.6602, lomax=2.0141, lomin=-0.017725, swing_frac=1.0262, itail_v=0.75127..0.75127
+core_ring ff_rc_high itail=32.5u vdd=1.62: edge=none, idd_pd=-5.806e-10, idd_pd_ua=0.0005806, freq_mhz=829.51, qedge=1.0542e-07..1.2893e-07, lag_deg=89.888, settle_ns=68.68, idd=-0.0012837, idd_ma=1.2837, lomax=1.6583, lomin=-0.022762, swing_frac=1.0377, itail_v=0.75126
+core_ring ff_rc_high itail=96u: edge=none, idd_pd=-8.0045e-10, idd_pd_ua=0.00080045, freq_mhz=1684.2, qedge=1.1783e-07..1.2941e-07, lag_deg=89.898, settle_ns=30.156, idd=-0.0032381, idd_ma=3.2381, lomax=2.0085, lomin=-0.0046044, swing_frac=1.0167, itail_v=0.88079..0.88079
+core_ring ff_rc_high itail=96u vdd=1.98: edge=none, idd_pd=-8.0045e-10, idd_pd_ua=0.00080045, freq_mhz=1684.2, qedge=1.1783e-07..1.2941e-07, lag_deg=89.898, settle_ns=30.156, idd=-0.0032381, idd_ma=3.2381, lomax=2.0085, lomin=-0.0046044, swing_frac=1.0167, itail_v=0.88079..0.88079
+row ring_centre, missed: 1164.89 MHz (at least 970, at most 1030) at ff_rc_high
+row ring_code0, met: 795.108 MHz (at most 800) at ff_rc_high itail=32.5u
+row ring_code0_low_supply, met: 829.514 MHz (at most 950) at ff_rc_high itail=32.5u vdd=1.62
+row ring_code127, met: 1684.21 MHz (at least 1100) at ff_rc_high itail=96u
+row ring_code127_high_supply, met: 1684.21 MHz (at least 1100) at ff_rc_high itail=96u vdd=1.98
+row ring_lag, met: 89.8836 deg (at least 89.5, at most 90.5) at ff_rc_high
+row ring_current, missed: 2.32308 mA (at most 1.4) at ff_rc_high
+row ring_settle, met: 44.7199 ns (at most 50) at ff_rc_high
+row ring_swing, met: 1.02816 (at least 0.95) at ff_rc_high
+row ring_tail_voltage, met: 0.798961 V (at least 0.6, at most 0.95) at ff_rc_high
+row core_pd_current, met: 0.000800453 uA (at most 0.5) at ff_rc_high
 Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ff_rc_high/spec
 ```
 
@@ -479,120 +487,120 @@ Not a sign-off. Configured netlists; runs in build/crossings/core_ring/ff_rc_hig
 ### ss_1v62_70c
 
 ```
-startup_cm ss_cold code=0 level=0 temp=70.0: swing_frac=0.84396, lo_mhz=665.35, lag_deg=89.863, filter_frac=0.0019032, fire_ns=13.665, hold_ns=13.005, fire_skew_ps=-75.567, release_skew_ps=-41.951, hold_skew_ps=75.567
-startup_cm ss_cold code=0 level=1 temp=70.0: swing_frac=0.84411, lo_mhz=665.34, lag_deg=89.863, filter_frac=0.0019068, fire_ns=13.374, hold_ns=13.341, fire_skew_ps=-78.293, release_skew_ps=-41.918, hold_skew_ps=78.293
-startup_cm ss_cold code=127 level=0 temp=70.0: swing_frac=0.76321, lo_mhz=1019.9, lag_deg=89.883, filter_frac=0.0016759, fire_ns=13.665, hold_ns=13.209, fire_skew_ps=-75.917, release_skew_ps=-52.598, hold_skew_ps=75.917
-startup_cm ss_cold code=127 level=1 temp=70.0: swing_frac=0.76281, lo_mhz=1019.9, lag_deg=89.882, filter_frac=0.0016783, fire_ns=13.373, hold_ns=13.582, fire_skew_ps=-78.79, release_skew_ps=-52.605, hold_skew_ps=78.79
-row startup_stuck, met on the schematic: 89.8631 deg (at least 45, at most 135) at ss_cold code=0 level=0 temp=70.0; 4 values from 89.863 to 89.883
-row startup_stuck_swing, met on the schematic: 0.762806 (at least 0.5) at ss_cold code=127 level=1 temp=70.0; 4 values from 0.76281 to 0.84411
-row guard_hold, met on the schematic: 13.0053 ns (at least 1) at ss_cold code=0 level=0 temp=70.0; 4 values from 13.005 to 13.582
-row guard_quiet, met on the schematic: 0.0019068 (at most 0.3) at ss_cold code=0 level=1 temp=70.0; 4 values from 0.0016759 to 0.0019068
-row guard_skew, met on the schematic: 78.7897 ps (at most 85) at ss_cold code=127 level=1 temp=70.0; 4 values from 75.567 to 78.79
+startup_cm ss_cold code=0 level=0 temp=70.0: swing_frac=0.8341, lo_mhz=686.67, lag_deg=89.888, filter_frac=0.0011236, fire_ns=13.643, hold_ns=12.926, fire_skew_ps=-75.29, release_skew_ps=-42.248, hold_skew_ps=75.29
+startup_cm ss_cold code=0 level=1 temp=70.0: swing_frac=0.83371, lo_mhz=686.67, lag_deg=89.888, filter_frac=0.001126, fire_ns=13.354, hold_ns=13.302, fire_skew_ps=-77.819, release_skew_ps=-42.196, hold_skew_ps=77.819
+startup_cm ss_cold code=127 level=0 temp=70.0: swing_frac=0.71337, lo_mhz=1116.9, lag_deg=89.906, filter_frac=0.0008524, fire_ns=13.642, hold_ns=13.169, fire_skew_ps=-75.679, release_skew_ps=-51.693, hold_skew_ps=75.679
+startup_cm ss_cold code=127 level=1 temp=70.0: swing_frac=0.71273, lo_mhz=1116.9, lag_deg=89.906, filter_frac=0.00086937, fire_ns=13.352, hold_ns=14.026, fire_skew_ps=-78.452, release_skew_ps=-51.817, hold_skew_ps=78.452
+row startup_stuck, met on the schematic: 89.8881 deg (at least 45, at most 135) at ss_cold code=0 level=0 temp=70.0; 4 values from 89.888 to 89.906
+row startup_stuck_swing, met on the schematic: 0.712734 (at least 0.5) at ss_cold code=127 level=1 temp=70.0; 4 values from 0.71273 to 0.8341
+row guard_hold, met on the schematic: 12.9262 ns (at least 1) at ss_cold code=0 level=0 temp=70.0; 4 values from 12.926 to 14.026
+row guard_quiet, met on the schematic: 0.001126 (at most 0.3) at ss_cold code=0 level=1 temp=70.0; 4 values from 0.0008524 to 0.001126
+row guard_skew, met on the schematic: 78.4518 ps (at most 85) at ss_cold code=127 level=1 temp=70.0; 4 values from 75.29 to 78.452
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ss_1v62_70c/spec
 ```
 
 ### ss_1v98_0c
 
 ```
-startup_cm ss_cold code=0 level=0 vdd=1.98: swing_frac=0.87793, lo_mhz=683.93, lag_deg=89.851, filter_frac=0.0018505, fire_ns=8.152, hold_ns=7.8429, fire_skew_ps=-64.608, release_skew_ps=-30.038, hold_skew_ps=64.608
-startup_cm ss_cold code=0 level=1 vdd=1.98: swing_frac=0.87792, lo_mhz=683.93, lag_deg=89.851, filter_frac=0.0018507, fire_ns=7.9791, hold_ns=8.0592, fire_skew_ps=-67.157, release_skew_ps=-30.037, hold_skew_ps=67.157
-startup_cm ss_cold code=127 level=0 vdd=1.98: swing_frac=0.77765, lo_mhz=1325.8, lag_deg=89.879, filter_frac=0.0016729, fire_ns=8.1527, hold_ns=7.8991, fire_skew_ps=-64.845, release_skew_ps=-33.337, hold_skew_ps=64.845
-startup_cm ss_cold code=127 level=1 vdd=1.98: swing_frac=0.77755, lo_mhz=1325.8, lag_deg=89.879, filter_frac=0.0016735, fire_ns=7.9789, hold_ns=8.0969, fire_skew_ps=-67.507, release_skew_ps=-33.334, hold_skew_ps=67.507
-row startup_stuck, met on the schematic: 89.8512 deg (at least 45, at most 135) at ss_cold code=0 level=0 vdd=1.98; 4 values from 89.851 to 89.879
-row startup_stuck_swing, met on the schematic: 0.777547 (at least 0.5) at ss_cold code=127 level=1 vdd=1.98; 4 values from 0.77755 to 0.87793
-row guard_hold, met on the schematic: 7.84285 ns (at least 1) at ss_cold code=0 level=0 vdd=1.98; 4 values from 7.8429 to 8.0969
-row guard_quiet, met on the schematic: 0.00185074 (at most 0.3) at ss_cold code=0 level=1 vdd=1.98; 4 values from 0.0016729 to 0.0018507
-row guard_skew, met on the schematic: 67.5067 ps (at most 85) at ss_cold code=127 level=1 vdd=1.98; 4 values from 64.608 to 67.507
+startup_cm ss_cold code=0 level=0 vdd=1.98: swing_frac=0.87177, lo_mhz=699.87, lag_deg=89.877, filter_frac=0.00091815, fire_ns=8.1394, hold_ns=7.7978, fire_skew_ps=-64.585, release_skew_ps=-30.101, hold_skew_ps=64.585
+startup_cm ss_cold code=0 level=1 vdd=1.98: swing_frac=0.87177, lo_mhz=699.86, lag_deg=89.877, filter_frac=0.00092026, fire_ns=7.9672, hold_ns=8.0387, fire_skew_ps=-66.683, release_skew_ps=-30.21, hold_skew_ps=66.683
+startup_cm ss_cold code=127 level=0 vdd=1.98: swing_frac=0.74218, lo_mhz=1440.8, lag_deg=89.898, filter_frac=0.00063959, fire_ns=8.1393, hold_ns=7.8665, fire_skew_ps=-64.802, release_skew_ps=-33.577, hold_skew_ps=64.802
+startup_cm ss_cold code=127 level=1 vdd=1.98: swing_frac=0.74245, lo_mhz=1440.8, lag_deg=89.899, filter_frac=0.00064073, fire_ns=7.9667, hold_ns=8.1095, fire_skew_ps=-67.195, release_skew_ps=-33.442, hold_skew_ps=67.195
+row startup_stuck, met on the schematic: 89.8767 deg (at least 45, at most 135) at ss_cold code=0 level=0 vdd=1.98; 4 values from 89.877 to 89.899
+row startup_stuck_swing, met on the schematic: 0.742182 (at least 0.5) at ss_cold code=127 level=0 vdd=1.98; 4 values from 0.74218 to 0.87177
+row guard_hold, met on the schematic: 7.79783 ns (at least 1) at ss_cold code=0 level=0 vdd=1.98; 4 values from 7.7978 to 8.1095
+row guard_quiet, met on the schematic: 0.00092026 (at most 0.3) at ss_cold code=0 level=1 vdd=1.98; 4 values from 0.00063959 to 0.00092026
+row guard_skew, met on the schematic: 67.195 ps (at most 85) at ss_cold code=127 level=1 vdd=1.98; 4 values from 64.585 to 67.195
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ss_1v98_0c/spec
 ```
 
 ### ss_1v98_70c
 
 ```
-startup_cm ss_cold code=0 level=0 temp=70.0 vdd=1.98: swing_frac=0.86402, lo_mhz=709.94, lag_deg=89.854, filter_frac=0.0019279, fire_ns=8.2671, hold_ns=9.0415, fire_skew_ps=-73.702, release_skew_ps=-21.611, hold_skew_ps=73.702
-startup_cm ss_cold code=0 level=1 temp=70.0 vdd=1.98: swing_frac=0.86501, lo_mhz=709.94, lag_deg=89.854, filter_frac=0.0019291, fire_ns=8.1141, hold_ns=9.329, fire_skew_ps=-75.615, release_skew_ps=-21.6, hold_skew_ps=75.615
-startup_cm ss_cold code=127 level=0 temp=70.0 vdd=1.98: swing_frac=0.76504, lo_mhz=1300.4, lag_deg=89.881, filter_frac=0.0017081, fire_ns=8.2677, hold_ns=9.0917, fire_skew_ps=-74.093, release_skew_ps=-25.162, hold_skew_ps=74.093
-startup_cm ss_cold code=127 level=1 temp=70.0 vdd=1.98: swing_frac=0.76489, lo_mhz=1300.4, lag_deg=89.881, filter_frac=0.0017046, fire_ns=8.1136, hold_ns=9.3878, fire_skew_ps=-76.515, release_skew_ps=-25.185, hold_skew_ps=76.515
-row startup_stuck, met on the schematic: 89.8538 deg (at least 45, at most 135) at ss_cold code=0 level=1 temp=70.0 vdd=1.98; 4 values from 89.854 to 89.881
-row startup_stuck_swing, met on the schematic: 0.764892 (at least 0.5) at ss_cold code=127 level=1 temp=70.0 vdd=1.98; 4 values from 0.76489 to 0.86501
-row guard_hold, met on the schematic: 9.04149 ns (at least 1) at ss_cold code=0 level=0 temp=70.0 vdd=1.98; 4 values from 9.0415 to 9.3878
-row guard_quiet, met on the schematic: 0.00192914 (at most 0.3) at ss_cold code=0 level=1 temp=70.0 vdd=1.98; 4 values from 0.0017046 to 0.0019291
-row guard_skew, met on the schematic: 76.5153 ps (at most 85) at ss_cold code=127 level=1 temp=70.0 vdd=1.98; 4 values from 73.702 to 76.515
+startup_cm ss_cold code=0 level=0 temp=70.0 vdd=1.98: swing_frac=0.85791, lo_mhz=723.36, lag_deg=89.876, filter_frac=0.00098265, fire_ns=8.2545, hold_ns=8.983, fire_skew_ps=-73.668, release_skew_ps=-21.388, hold_skew_ps=73.668
+startup_cm ss_cold code=0 level=1 temp=70.0 vdd=1.98: swing_frac=0.85799, lo_mhz=723.36, lag_deg=89.877, filter_frac=0.0009861, fire_ns=8.102, hold_ns=9.3033, fire_skew_ps=-75.136, release_skew_ps=-21.509, hold_skew_ps=75.136
+startup_cm ss_cold code=127 level=0 temp=70.0 vdd=1.98: swing_frac=0.72701, lo_mhz=1404.7, lag_deg=89.9, filter_frac=0.00071233, fire_ns=8.2529, hold_ns=9.0421, fire_skew_ps=-74.028, release_skew_ps=-24.947, hold_skew_ps=74.028
+startup_cm ss_cold code=127 level=1 temp=70.0 vdd=1.98: swing_frac=0.72745, lo_mhz=1404.7, lag_deg=89.901, filter_frac=0.00071386, fire_ns=8.0982, hold_ns=9.4174, fire_skew_ps=-76.147, release_skew_ps=-24.951, hold_skew_ps=76.147
+row startup_stuck, met on the schematic: 89.8763 deg (at least 45, at most 135) at ss_cold code=0 level=0 temp=70.0 vdd=1.98; 4 values from 89.876 to 89.901
+row startup_stuck_swing, met on the schematic: 0.727006 (at least 0.5) at ss_cold code=127 level=0 temp=70.0 vdd=1.98; 4 values from 0.72701 to 0.85799
+row guard_hold, met on the schematic: 8.98301 ns (at least 1) at ss_cold code=0 level=0 temp=70.0 vdd=1.98; 4 values from 8.983 to 9.4174
+row guard_quiet, met on the schematic: 0.000986101 (at most 0.3) at ss_cold code=0 level=1 temp=70.0 vdd=1.98; 4 values from 0.00071233 to 0.0009861
+row guard_skew, met on the schematic: 76.1466 ps (at most 85) at ss_cold code=127 level=1 temp=70.0 vdd=1.98; 4 values from 73.668 to 76.147
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ss_1v98_70c/spec
 ```
 
 ### ff_1v62_70c
 
 ```
-startup_cm ff_hot code=0 level=0 vdd=1.62: swing_frac=0.84373, lo_mhz=772.8, lag_deg=89.859, filter_frac=0.0020221, fire_ns=10.446, hold_ns=8.2913, fire_skew_ps=-54.76, release_skew_ps=46.516, hold_skew_ps=54.76
-startup_cm ff_hot code=0 level=1 vdd=1.62: swing_frac=0.84327, lo_mhz=772.8, lag_deg=89.859, filter_frac=0.0020221, fire_ns=10.22, hold_ns=8.5774, fire_skew_ps=-58.653, release_skew_ps=46.527, hold_skew_ps=58.653
-startup_cm ff_hot code=127 level=0 vdd=1.62: swing_frac=0.74226, lo_mhz=1291.8, lag_deg=89.883, filter_frac=0.0017722, fire_ns=10.446, hold_ns=8.3886, fire_skew_ps=-55.212, release_skew_ps=39.302, hold_skew_ps=55.212
-startup_cm ff_hot code=127 level=1 vdd=1.62: swing_frac=0.74225, lo_mhz=1291.8, lag_deg=89.883, filter_frac=0.0017709, fire_ns=10.219, hold_ns=8.6648, fire_skew_ps=-59.303, release_skew_ps=39.403, hold_skew_ps=59.303
-row startup_stuck, met on the schematic: 89.8591 deg (at least 45, at most 135) at ff_hot code=0 level=0 vdd=1.62; 4 values from 89.859 to 89.883
-row startup_stuck_swing, met on the schematic: 0.742255 (at least 0.5) at ff_hot code=127 level=1 vdd=1.62; 4 values from 0.74225 to 0.84373
-row guard_hold, met on the schematic: 8.29133 ns (at least 1) at ff_hot code=0 level=0 vdd=1.62; 4 values from 8.2913 to 8.6648
-row guard_quiet, met on the schematic: 0.00202206 (at most 0.3) at ff_hot code=0 level=0 vdd=1.62; 4 values from 0.0017709 to 0.0020221
-row guard_skew, met on the schematic: 59.3032 ps (at most 85) at ff_hot code=127 level=1 vdd=1.62; 4 values from 54.76 to 59.303
+startup_cm ff_hot code=0 level=0 vdd=1.62: swing_frac=0.83299, lo_mhz=798.74, lag_deg=89.881, filter_frac=0.0011272, fire_ns=10.429, hold_ns=8.2326, fire_skew_ps=-54.525, release_skew_ps=46.69, hold_skew_ps=54.525
+startup_cm ff_hot code=0 level=1 vdd=1.62: swing_frac=0.83301, lo_mhz=798.74, lag_deg=89.882, filter_frac=0.0011297, fire_ns=10.204, hold_ns=8.555, fire_skew_ps=-57.957, release_skew_ps=46.901, hold_skew_ps=57.957
+startup_cm ff_hot code=127 level=0 vdd=1.62: swing_frac=0.6838, lo_mhz=1425.7, lag_deg=89.904, filter_frac=0.00097142, fire_ns=10.428, hold_ns=8.3464, fire_skew_ps=-54.961, release_skew_ps=41.054, hold_skew_ps=54.961
+startup_cm ff_hot code=127 level=1 vdd=1.62: swing_frac=0.68414, lo_mhz=1425.8, lag_deg=89.904, filter_frac=0.00097337, fire_ns=10.203, hold_ns=8.7369, fire_skew_ps=-58.752, release_skew_ps=41.138, hold_skew_ps=58.752
+row startup_stuck, met on the schematic: 89.8813 deg (at least 45, at most 135) at ff_hot code=0 level=0 vdd=1.62; 4 values from 89.881 to 89.904
+row startup_stuck_swing, met on the schematic: 0.683799 (at least 0.5) at ff_hot code=127 level=0 vdd=1.62; 4 values from 0.6838 to 0.83301
+row guard_hold, met on the schematic: 8.23264 ns (at least 1) at ff_hot code=0 level=0 vdd=1.62; 4 values from 8.2326 to 8.7369
+row guard_quiet, met on the schematic: 0.00112968 (at most 0.3) at ff_hot code=0 level=1 vdd=1.62; 4 values from 0.00097142 to 0.0011297
+row guard_skew, met on the schematic: 58.7519 ps (at most 85) at ff_hot code=127 level=1 vdd=1.62; 4 values from 54.525 to 58.752
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ff_1v62_70c/spec
 ```
 
 ### ff_1v62_0c
 
 ```
-startup_cm ff_hot code=0 level=0 temp=0.0 vdd=1.62: swing_frac=0.85807, lo_mhz=733.23, lag_deg=89.855, filter_frac=0.0018651, fire_ns=11.423, hold_ns=7.4211, fire_skew_ps=-34.26, release_skew_ps=35.008, hold_skew_ps=35.008
-startup_cm ff_hot code=0 level=1 temp=0.0 vdd=1.62: swing_frac=0.85806, lo_mhz=733.23, lag_deg=89.855, filter_frac=0.0018637, fire_ns=11.141, hold_ns=7.6296, fire_skew_ps=-38.96, release_skew_ps=35.245, hold_skew_ps=38.96
-startup_cm ff_hot code=127 level=0 temp=0.0 vdd=1.62: swing_frac=0.75099, lo_mhz=1294.9, lag_deg=89.878, filter_frac=0.0016612, fire_ns=11.423, hold_ns=7.5646, fire_skew_ps=-34.535, release_skew_ps=25.918, hold_skew_ps=34.535
-startup_cm ff_hot code=127 level=1 temp=0.0 vdd=1.62: swing_frac=0.75222, lo_mhz=1294.9, lag_deg=89.878, filter_frac=0.0016649, fire_ns=11.14, hold_ns=7.6895, fire_skew_ps=-39.139, release_skew_ps=25.979, hold_skew_ps=39.139
-row startup_stuck, met on the schematic: 89.8551 deg (at least 45, at most 135) at ff_hot code=0 level=1 temp=0.0 vdd=1.62; 4 values from 89.855 to 89.878
-row startup_stuck_swing, met on the schematic: 0.750995 (at least 0.5) at ff_hot code=127 level=0 temp=0.0 vdd=1.62; 4 values from 0.75099 to 0.85807
-row guard_hold, met on the schematic: 7.42108 ns (at least 1) at ff_hot code=0 level=0 temp=0.0 vdd=1.62; 4 values from 7.4211 to 7.6895
-row guard_quiet, met on the schematic: 0.00186506 (at most 0.3) at ff_hot code=0 level=0 temp=0.0 vdd=1.62; 4 values from 0.0016612 to 0.0018651
-row guard_skew, met on the schematic: 39.1391 ps (at most 85) at ff_hot code=127 level=1 temp=0.0 vdd=1.62; 4 values from 34.535 to 39.139
+startup_cm ff_hot code=0 level=0 temp=0.0 vdd=1.62: swing_frac=0.84862, lo_mhz=760.05, lag_deg=89.88, filter_frac=0.00097685, fire_ns=11.404, hold_ns=7.3759, fire_skew_ps=-33.815, release_skew_ps=35.4, hold_skew_ps=35.4
+startup_cm ff_hot code=0 level=1 temp=0.0 vdd=1.62: swing_frac=0.8486, lo_mhz=760.04, lag_deg=89.881, filter_frac=0.00097233, fire_ns=11.124, hold_ns=7.6076, fire_skew_ps=-38.328, release_skew_ps=35.582, hold_skew_ps=38.328
+startup_cm ff_hot code=127 level=0 temp=0.0 vdd=1.62: swing_frac=0.70096, lo_mhz=1439.7, lag_deg=89.9, filter_frac=0.00070786, fire_ns=11.404, hold_ns=7.5477, fire_skew_ps=-34.157, release_skew_ps=27.389, hold_skew_ps=34.157
+startup_cm ff_hot code=127 level=1 temp=0.0 vdd=1.62: swing_frac=0.70107, lo_mhz=1439.7, lag_deg=89.9, filter_frac=0.00070861, fire_ns=11.123, hold_ns=7.7295, fire_skew_ps=-38.767, release_skew_ps=27.392, hold_skew_ps=38.767
+row startup_stuck, met on the schematic: 89.8805 deg (at least 45, at most 135) at ff_hot code=0 level=0 temp=0.0 vdd=1.62; 4 values from 89.88 to 89.9
+row startup_stuck_swing, met on the schematic: 0.70096 (at least 0.5) at ff_hot code=127 level=0 temp=0.0 vdd=1.62; 4 values from 0.70096 to 0.84862
+row guard_hold, met on the schematic: 7.37586 ns (at least 1) at ff_hot code=0 level=0 temp=0.0 vdd=1.62; 4 values from 7.3759 to 7.7295
+row guard_quiet, met on the schematic: 0.000976853 (at most 0.3) at ff_hot code=0 level=0 temp=0.0 vdd=1.62; 4 values from 0.00070786 to 0.00097685
+row guard_skew, met on the schematic: 38.7671 ps (at most 85) at ff_hot code=127 level=1 temp=0.0 vdd=1.62; 4 values from 34.157 to 38.767
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ff_1v62_0c/spec
 ```
 
 ### ff_1v98_0c
 
 ```
-startup_cm ff_hot code=0 level=0 temp=0.0: swing_frac=0.87536, lo_mhz=756.45, lag_deg=89.845, filter_frac=0.0044225, fire_ns=6.4451, hold_ns=5.2055, fire_skew_ps=-60.391, release_skew_ps=20.916, hold_skew_ps=60.391
-startup_cm ff_hot code=0 level=1 temp=0.0: swing_frac=0.87529, lo_mhz=756.45, lag_deg=89.845, filter_frac=0.0044226, fire_ns=6.3054, hold_ns=5.4104, fire_skew_ps=-64.782, release_skew_ps=21.038, hold_skew_ps=64.782
-startup_cm ff_hot code=127 level=0 temp=0.0: swing_frac=0.7638, lo_mhz=1558, lag_deg=89.875, filter_frac=0.0017983, fire_ns=6.4455, hold_ns=5.2426, fire_skew_ps=-60.826, release_skew_ps=17.653, hold_skew_ps=60.826
-startup_cm ff_hot code=127 level=1 temp=0.0: swing_frac=0.7639, lo_mhz=1557.9, lag_deg=89.876, filter_frac=0.0017966, fire_ns=6.3041, hold_ns=5.4302, fire_skew_ps=-65.277, release_skew_ps=17.767, hold_skew_ps=65.277
-row startup_stuck, met on the schematic: 89.8446 deg (at least 45, at most 135) at ff_hot code=0 level=0 temp=0.0; 4 values from 89.845 to 89.876
-row startup_stuck_swing, met on the schematic: 0.763802 (at least 0.5) at ff_hot code=127 level=0 temp=0.0; 4 values from 0.7638 to 0.87536
-row guard_hold, met on the schematic: 5.20546 ns (at least 1) at ff_hot code=0 level=0 temp=0.0; 4 values from 5.2055 to 5.4302
-row guard_quiet, met on the schematic: 0.00442263 (at most 0.3) at ff_hot code=0 level=1 temp=0.0; 4 values from 0.0017966 to 0.0044226
-row guard_skew, met on the schematic: 65.277 ps (at most 85) at ff_hot code=127 level=1 temp=0.0; 4 values from 60.391 to 65.277
+startup_cm ff_hot code=0 level=0 temp=0.0: swing_frac=0.87058, lo_mhz=763.95, lag_deg=89.868, filter_frac=0.0051666, fire_ns=6.4359, hold_ns=5.1727, fire_skew_ps=-60.588, release_skew_ps=21.288, hold_skew_ps=60.588
+startup_cm ff_hot code=0 level=1 temp=0.0: swing_frac=0.87054, lo_mhz=763.95, lag_deg=89.868, filter_frac=0.0051676, fire_ns=6.2966, hold_ns=5.3982, fire_skew_ps=-64.687, release_skew_ps=21.469, hold_skew_ps=64.687
+startup_cm ff_hot code=127 level=0 temp=0.0: swing_frac=0.72727, lo_mhz=1697.5, lag_deg=89.896, filter_frac=0.00084749, fire_ns=6.4363, hold_ns=5.2165, fire_skew_ps=-61, release_skew_ps=18.431, hold_skew_ps=61
+startup_cm ff_hot code=127 level=1 temp=0.0: swing_frac=0.72801, lo_mhz=1697.5, lag_deg=89.895, filter_frac=0.00085065, fire_ns=6.2964, hold_ns=5.4387, fire_skew_ps=-65.165, release_skew_ps=18.458, hold_skew_ps=65.165
+row startup_stuck, met on the schematic: 89.868 deg (at least 45, at most 135) at ff_hot code=0 level=0 temp=0.0; 4 values from 89.868 to 89.896
+row startup_stuck_swing, met on the schematic: 0.727273 (at least 0.5) at ff_hot code=127 level=0 temp=0.0; 4 values from 0.72727 to 0.87058
+row guard_hold, met on the schematic: 5.17273 ns (at least 1) at ff_hot code=0 level=0 temp=0.0; 4 values from 5.1727 to 5.4387
+row guard_quiet, met on the schematic: 0.00516758 (at most 0.3) at ff_hot code=0 level=1 temp=0.0; 4 values from 0.00084749 to 0.0051676
+row guard_skew, met on the schematic: 65.1655 ps (at most 85) at ff_hot code=127 level=1 temp=0.0; 4 values from 60.588 to 65.165
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ff_1v98_0c/spec
 ```
 
 ### ss_rc_low
 
 ```
-startup_cm ss_rc_low code=0 level=0: swing_frac=0.85593, lo_mhz=626.62, lag_deg=89.86, filter_frac=0.0018253, fire_ns=14.954, hold_ns=11.947, fire_skew_ps=-21.531, release_skew_ps=-68.435, hold_skew_ps=68.435
-startup_cm ss_rc_low code=0 level=1: swing_frac=0.85595, lo_mhz=626.62, lag_deg=89.86, filter_frac=0.0018272, fire_ns=14.597, hold_ns=12.176, fire_skew_ps=-23.898, release_skew_ps=-68.461, hold_skew_ps=68.461
-startup_cm ss_rc_low code=127 level=0: swing_frac=0.7675, lo_mhz=1011.6, lag_deg=89.876, filter_frac=0.0015607, fire_ns=14.954, hold_ns=12.65, fire_skew_ps=-21.849, release_skew_ps=-80.009, hold_skew_ps=80.009
-startup_cm ss_rc_low code=127 level=1: swing_frac=0.7688, lo_mhz=1011.6, lag_deg=89.876, filter_frac=0.0015619, fire_ns=14.595, hold_ns=12.349, fire_skew_ps=-24.247, release_skew_ps=-80.057, hold_skew_ps=80.057
-row startup_stuck, met on the schematic: 89.8597 deg (at least 45, at most 135) at ss_rc_low code=0 level=0; 4 values from 89.86 to 89.876
-row startup_stuck_swing, met on the schematic: 0.767502 (at least 0.5) at ss_rc_low code=127 level=0; 4 values from 0.7675 to 0.85595
-row guard_hold, met on the schematic: 11.9474 ns (at least 1) at ss_rc_low code=0 level=0; 4 values from 11.947 to 12.65
-row guard_quiet, met on the schematic: 0.00182717 (at most 0.3) at ss_rc_low code=0 level=1; 4 values from 0.0015607 to 0.0018272
-row guard_skew, met on the schematic: 80.0573 ps (at most 85) at ss_rc_low code=127 level=1; 4 values from 68.435 to 80.057
+startup_cm ss_rc_low code=0 level=0: swing_frac=0.84538, lo_mhz=648.49, lag_deg=89.886, filter_frac=0.0010682, fire_ns=14.929, hold_ns=11.889, fire_skew_ps=-20.888, release_skew_ps=-69.324, hold_skew_ps=69.324
+startup_cm ss_rc_low code=0 level=1: swing_frac=0.84534, lo_mhz=648.48, lag_deg=89.886, filter_frac=0.0010696, fire_ns=14.574, hold_ns=12.145, fire_skew_ps=-23.269, release_skew_ps=-69.323, hold_skew_ps=69.323
+startup_cm ss_rc_low code=127 level=0: swing_frac=0.71904, lo_mhz=1122.8, lag_deg=89.903, filter_frac=0.0007443, fire_ns=14.928, hold_ns=12.767, fire_skew_ps=-21.267, release_skew_ps=-80.494, hold_skew_ps=80.494
+startup_cm ss_rc_low code=127 level=1: swing_frac=0.71869, lo_mhz=1122.8, lag_deg=89.903, filter_frac=0.000746, fire_ns=14.572, hold_ns=12.566, fire_skew_ps=-23.767, release_skew_ps=-80.543, hold_skew_ps=80.543
+row startup_stuck, met on the schematic: 89.886 deg (at least 45, at most 135) at ss_rc_low code=0 level=1; 4 values from 89.886 to 89.903
+row startup_stuck_swing, met on the schematic: 0.718694 (at least 0.5) at ss_rc_low code=127 level=1; 4 values from 0.71869 to 0.84538
+row guard_hold, met on the schematic: 11.889 ns (at least 1) at ss_rc_low code=0 level=0; 4 values from 11.889 to 12.767
+row guard_quiet, met on the schematic: 0.00106964 (at most 0.3) at ss_rc_low code=0 level=1; 4 values from 0.0007443 to 0.0010696
+row guard_skew, met on the schematic: 80.5426 ps (at most 85) at ss_rc_low code=127 level=1; 4 values from 69.323 to 80.543
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ss_rc_low/spec
 ```
 
 ### ff_rc_high
 
 ```
-startup_cm ff_rc_high code=0 level=0: swing_frac=0.86259, lo_mhz=774.76, lag_deg=89.848, filter_frac=0.013245, fire_ns=6.4592, hold_ns=6.0658, fire_skew_ps=-64.476, release_skew_ps=27.034, hold_skew_ps=64.476
-startup_cm ff_rc_high code=0 level=1: swing_frac=0.86277, lo_mhz=774.76, lag_deg=89.848, filter_frac=0.013246, fire_ns=6.3388, hold_ns=6.3347, fire_skew_ps=-67.105, release_skew_ps=27.353, hold_skew_ps=67.105
-startup_cm ff_rc_high code=127 level=0: swing_frac=0.74779, lo_mhz=1537, lag_deg=89.879, filter_frac=0.0028958, fire_ns=6.4601, hold_ns=6.1017, fire_skew_ps=-65.071, release_skew_ps=23.996, hold_skew_ps=65.071
-startup_cm ff_rc_high code=127 level=1: swing_frac=0.7469, lo_mhz=1537, lag_deg=89.88, filter_frac=0.0028946, fire_ns=6.338, hold_ns=6.3616, fire_skew_ps=-67.924, release_skew_ps=24.038, hold_skew_ps=67.924
-row startup_stuck, met on the schematic: 89.8481 deg (at least 45, at most 135) at ff_rc_high code=0 level=1; 4 values from 89.848 to 89.88
-row startup_stuck_swing, met on the schematic: 0.7469 (at least 0.5) at ff_rc_high code=127 level=1; 4 values from 0.7469 to 0.86277
-row guard_hold, met on the schematic: 6.06579 ns (at least 1) at ff_rc_high code=0 level=0; 4 values from 6.0658 to 6.3616
-row guard_quiet, met on the schematic: 0.0132457 (at most 0.3) at ff_rc_high code=0 level=1; 4 values from 0.0028946 to 0.013246
-row guard_skew, met on the schematic: 67.9244 ps (at most 85) at ff_rc_high code=127 level=1; 4 values from 64.476 to 67.924
+startup_cm ff_rc_high code=0 level=0: swing_frac=0.8594, lo_mhz=771.07, lag_deg=89.871, filter_frac=0.017514, fire_ns=6.4493, hold_ns=6.0221, fire_skew_ps=-64.067, release_skew_ps=27.684, hold_skew_ps=64.067
+startup_cm ff_rc_high code=0 level=1: swing_frac=0.85737, lo_mhz=771.07, lag_deg=89.871, filter_frac=0.017514, fire_ns=6.3296, hold_ns=6.3193, fire_skew_ps=-66.63, release_skew_ps=27.583, hold_skew_ps=66.63
+startup_cm ff_rc_high code=127 level=0: swing_frac=0.70457, lo_mhz=1669.8, lag_deg=89.902, filter_frac=0.0081486, fire_ns=6.4484, hold_ns=6.064, fire_skew_ps=-64.607, release_skew_ps=24.787, hold_skew_ps=64.607
+startup_cm ff_rc_high code=127 level=1: swing_frac=0.70604, lo_mhz=1669.8, lag_deg=89.894, filter_frac=0.00815, fire_ns=6.327, hold_ns=6.377, fire_skew_ps=-67.382, release_skew_ps=24.651, hold_skew_ps=67.382
+row startup_stuck, met on the schematic: 89.8707 deg (at least 45, at most 135) at ff_rc_high code=0 level=0; 4 values from 89.871 to 89.902
+row startup_stuck_swing, met on the schematic: 0.704574 (at least 0.5) at ff_rc_high code=127 level=0; 4 values from 0.70457 to 0.8594
+row guard_hold, met on the schematic: 6.02205 ns (at least 1) at ff_rc_high code=0 level=0; 4 values from 6.0221 to 6.377
+row guard_quiet, met on the schematic: 0.0175143 (at most 0.3) at ff_rc_high code=0 level=0; 4 values from 0.0081486 to 0.017514
+row guard_skew, met on the schematic: 67.3823 ps (at most 85) at ff_rc_high code=127 level=1; 4 values from 64.067 to 67.382
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, whelo_bias, whelo_dac, whelo_div16, sky130_fd_sc_hd__dfxtp_1; runs in build/crossings/startup_cm/ff_rc_high/spec
 ```
 
