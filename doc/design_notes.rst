@@ -822,7 +822,10 @@ before, and ITAIL at code 0 by 1.89%. The guard's filter peaked at 0.055 VDD in 
 at ff_hot. The I/Q error at ss_cold and code 127 has a mean of 0.29 and a sigma of 1.58 degrees, so its mean
 plus 3 sigma is 5.03 degrees and ``iq_error_slow`` is missed. At tt the same ring gives a sigma of 0.96 degree.
 At the top of the range on a slow die the stage delay is set by the switches more than by the starved
-current, and which devices set the spread there has not been traced yet.
+current, and which devices set the spread there has not been traced yet. The NMOS switches (2.5 x 0.15 um)
+and the latch devices are the smallest devices on each node's path, but widening them loads every ring node,
+while code 127 has only 1.7% over the 1.10 GHz budget at ss_cold (1118.8 MHz in ``dco``), so the two rows
+must be traded against each other.
 
 **Minimum wiring on a fast die.** ``make wiring`` (commit f6fb878, ``runs/wiring.txt``) gives 1037.5 MHz at
 code 127 at ss_cold with the maximum wiring, and 826.4 MHz at code 0 at ff_hot with the minimum, where the
