@@ -4,7 +4,7 @@ CELLS := whelo_bias whelo_dac whelo_core whelo_div16 whelo_core_stage whelo_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists model lo check test-measure signoff clean design-benches crossings layout plot datasheet-plots wiring
+.PHONY: all netlists model lo check test-measure signoff clean design-benches crossings layout plot datasheet-plots wiring iq-draws
 .DELETE_ON_ERROR:
 
 all: netlists model
@@ -89,6 +89,18 @@ wiring: netlists layout model
 	  signoff sim signoff/whelo.toml wiring --corner ss_cold --at wiring=1 --at code=127 -j 1 --out build/wiring/max || status=1; \
 	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,6,7 -j 3 --out build/wiring/min || status=1; \
 	  exit $$status; } 2>&1 | tee runs/wiring.txt; exit $${PIPESTATUS[0]}
+
+# every row of the iq bench on two mismatch draws besides the sign-off's own, recorded under runs/
+IQ_SEEDS := 2 3
+
+iq-draws: netlists layout model
+	@mkdir -p runs
+	@{ echo "# signoff sim of the iq bench on the draws $(IQ_SEEDS), written by make iq-draws at commit $$(git rev-parse --short HEAD)"; \
+	  status=0; \
+	  for seed in $(IQ_SEEDS); do \
+	    signoff sim signoff/whelo.toml iq --seed $$seed -j $$(nproc) --out build/iq_draws/$$seed || status=1; \
+	  done; \
+	  exit $$status; } 2>&1 | tee runs/iq_draws.txt; exit $${PIPESTATUS[0]}
 
 # each block's shortest bench at the supply, temperature and passive crossings, recorded under runs/
 crossings: netlists layout model

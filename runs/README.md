@@ -6,6 +6,7 @@
 | `dco_codes_tt.csv`, `dco_codes_ss_cold.csv`, `dco_codes_ff_hot.csv` | the post script of the `dco` deck of commit 3a27248, frequency of every code in MHz, extracted core before the leaner ring; kept as the source of the logic testbench's curves (`tests/cases/cal_curves.tcl`) | `.ci/run` of commit 3a27248 in a clean clone, bench `dco` |
 | `crossings.md` | `make crossings` (`bench/crossings.tcl`) | commit 23cf41a |
 | `wiring.txt` | `make wiring` | the commit named in its first line |
+| `iq_draws.txt` | `make iq-draws` | the commit named in its first line |
 | `dac_mismatch.md` | `signoff sim` of `dac_dc` with samples, then `bench/post/dac_mismatch.tcl` | commit a9bea37 at tt (with commit df80a58 for comparison), and an older record of commit 2f1fe62 |
 | `datasheet_plots.md`, with `doc/frequency_code.png`, `doc/iq_histogram.png`, `doc/wake_ss_cold.png` and their `.txt` caption data | `make datasheet-plots` (`doc/plots.py`) | commit fdc20e3, five `signoff sim` runs |
 | `design_benches.txt` | `make design-benches` | the working tree of commit ac384f8, before the core was drawn |
