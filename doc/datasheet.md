@@ -124,6 +124,9 @@ within the specification's 15 MHz.
 
 The I/Q error at ss_cold and code 127 exceeds the 5 degrees that the specification sets for the I/Q error by
 0.03 degree at mean plus 3 sigma, and is listed in `signoff/pending`. At the 1.00 GHz code at tt it stays within -2.63 to 3.12 degrees.
+At the 1.00 GHz code of ss_cold (70) the I/Q error exceeds 5 degrees. The sign-off's own draw reads -4.27 to
+4.83 degrees there, but the third of three draws reads -5.72 to 5.52 degrees (`make iq-draws` of commit
+b438122, `runs/iq_draws.txt`).
 
 ### Calibration logic
 
