@@ -25,7 +25,7 @@ set lane(latch,out) 1.25
 set lane(gate) 0.45
 
 # LO buffer and forcers: type w l nf of each device
-set buffer {first {ph 1.68 0.15 1} firstn {n 0.84 0.15 1} second {ph 7 0.15 1} secondn {n 2.2 0.15 1}}
+set buffer {first {p 1.68 0.15 1} firstn {n 1.26 0.15 1} second {ph 7 0.15 1} secondn {n 2.2 0.15 1}}
 set bufferPitch 3.2
 set forcer(big) {p {p 6 0.15 2} n {n 2.0 0.15 1}}
 set forcer(small) {p {p 0.84 0.15 1} n {n 0.42 0.15 1}}
