@@ -215,7 +215,9 @@ carried up to 2.3 times its share (narrow-width effect), so its output sat at 0.
 two 0.9 um devices in series now.
 
 **Core PD current of 0.61 uA at ff_hot.** Standard-Vt 0.15 um PMOS devices in the buffers and the hold logic
-leak 29 nA per um there. They are HVT now, and the core draws 0.7 nA in PD at ff_hot.
+leak 29 nA per um there. The hold logic and the buffers' 7 um output PMOS are HVT now. The buffers' 1.68 um
+input PMOS is standard-Vt again, for the I/Q spread (see Margin rows), and the macro draws 0.117 uA in PD at
+ff_hot (``pd`` on the tree of commit c20476a).
 
 **Forcing lost at ss_cold.** A 3 um PMOS forcer lost against stage 1's main tail while the head line was still
 rising, so I- fell to 0.34 V and stage 1 left the forced state common-mode. Stages 1 and 3 then got 8 um PMOS
@@ -339,10 +341,10 @@ both, so neither widens the range. The wider PMOS switch does, because its extra
 case. The last row is the design now, with its tails drawn in 7 um columns to fit their longer fingers
 (commit 1a74df5), which gives 1135.9 and 795.1 MHz.
 
-**Buffer input and forcers left as they were.** Stages 1 and 3 carry 3.5 fF more device load than stages 2
-and 4, which is the LO buffer's input (2.5 um of gate) and the larger forcers' drains. The forcers were set by
-the restart on a slow, hot die (see above), and halving the buffer's first inverter would save about 1.5 fF,
-a few percent of the node, at the cost of slower edges into its 7 um output stage. Neither was tried.
+**Buffer input and forcers on stages 1 and 3.** Stages 1 and 3 carry more device load than stages 2 and 4,
+which is the LO buffer's input and the larger forcers' drains (3.5 fF more while the buffer's input was 2.52 um
+of gate, now 2.94 um). The forcers were set by the restart on a slow, hot die (see above), and the buffer's
+input by the I/Q spread on a slow die (see Margin rows).
 
 **Reference devices.** The ITAIL diode and the head copy set all sixteen tails and heads, and a single
 3.6 x 0.25 um finger at 52 uA runs at a gm/Id of 11.0 per volt (tt). The diode, the head copy and every tail
@@ -821,11 +823,37 @@ draw), code 127 at ss_cold reads 1096.7 to 1136.7 MHz over the 20 samples (sigma
 before, and ITAIL at code 0 by 1.89%. The guard's filter peaked at 0.055 VDD in the worst of the 20 samples
 at ff_hot. The I/Q error at ss_cold and code 127 has a mean of 0.29 and a sigma of 1.58 degrees, so its mean
 plus 3 sigma is 5.03 degrees and ``iq_error_slow`` is missed. At tt the same ring gives a sigma of 0.96 degree.
-At the top of the range on a slow die the stage delay is set by the switches more than by the starved
-current, and which devices set the spread there has not been traced yet. The NMOS switches (2.5 x 0.15 um)
-and the latch devices are the smallest devices on each node's path, but widening them loads every ring node,
-while code 127 has only 1.7% over the 1.10 GHz budget at ss_cold (1118.8 MHz in ``dco``), so the two rows
-must be traded against each other.
+Most of that spread came from the LO buffers, as the next note shows.
+
+**I/Q spread from the LO buffers on a slow die.** The rows ``iq_error_1ghz_ss_cold`` and
+``iq_error_1ghz_ff_hot`` hold the I/Q error at the 1.00 GHz code of each extreme corner, where the LO runs
+after calibration. With the buffers' first inverter built from an HVT PMOS of 1.68 um and an NMOS of 0.84 um,
+the sign-off's draw at ss_cold and code 70 read -4.27 to 4.83 degrees (mean minus and plus 3 sigma, sigma
+1.52, ``signoff sim`` of ``iq`` on commit c68d836), inside 5 degrees, but the third of three draws read -5.72 to 5.52 degrees with a sigma of 1.87
+(``make iq-draws`` of commit b438122, ``runs/iq_draws.txt``). Copies of the sign-off draw's decks that also
+saved the ring nodes showed where it came from. Stage 3 lagged stage 1 with a sigma of only 0.55 degree, on
+rising crossings, while the delay from a ring node to its LO pin varied by 6.6 to 9.5 ps (sigma over the 20
+samples) for the eight edges, 2.4 to 3.4 degrees at 1 GHz. At 1.62 V and 0 C the HVT PMOS has little
+overdrive, and the first inverter drives the 9.2 um output stage and 6.6 fF of wire, so its slow output
+turns each device's threshold mismatch into delay.
+
+A scratch deck of 60 buffers, driven by the nominal waveform of a ring node and loaded with the extracted
+wire, ranked the choices at ss_cold. The spread of its I/Q error on rising crossings, from each buffer's rise
+and fall delays, fell from 2.64 to 1.29 degrees with a standard-Vt PMOS of 1.68 um and an NMOS of 1.26 um,
+and only to 1.09 degrees with the PMOS at 2.52 um, which adds another 0.84 um of gate to the ring node. A 5 um
+standard-Vt output PMOS did worse than the 7 um HVT one (1.60 against 1.35 degrees, in the same deck before
+the wire loads were added). Neither the copies nor the scratch deck are kept.
+
+The first inverter is now a standard-Vt PMOS of 1.68 um and an NMOS of 1.26 um, and the output stage is
+unchanged. Its gate grows from 2.52 to 2.94 um, so the 1.00 GHz code moves from 70 to 73 at ss_cold and from
+22 to 24 at ff_hot (``lo``), and code 127 at ss_cold with the maximum wiring falls from 1037.5 to 1028.9 MHz
+(``wiring``), all on the tree of commit c20476a. In the same copies of the sign-off draw at code 73 the edge
+delays vary by 3.6 to 5.4 ps, and ``iq`` reads -3.42 to 3.94 degrees there (sigma 1.23) and -3.06 to 2.95
+degrees over 60 samples of another draw (seed 4, sigma 1.00).
+
+The rows judge the phase of the fundamental, the mean of the rising and falling crossings of each
+differential output, which cancels each buffer's duty-cycle error. Rising crossings alone give a sigma of
+2.54 degrees before and 2.01 degrees after on the sign-off draw at ss_cold.
 
 **Minimum wiring on a fast die.** ``make wiring`` (commit f6fb878, ``runs/wiring.txt``) gives 1037.5 MHz at
 code 127 at ss_cold with the maximum wiring, and 826.4 MHz at code 0 at ff_hot with the minimum, where the

@@ -23,8 +23,12 @@ IQ_SAMPLES = 20
 LO_RUN = "lo_ss_cold"
 LO_CORNER = "ss_cold"
 
-# the lo bench's late window and measure::wake's settings
-LATE_FROM = 210e-9
+# the lo bench's late window, read from the bench itself, and measure::wake's settings
+LO_BENCH = Path(__file__).parent.parent / "bench" / "lo.tcl"
+_late = re.search(r"(?m)^set lateFrom (\S+)$", LO_BENCH.read_text())
+if not _late:
+    sys.exit(f"plots.py: {LO_BENCH} sets no lateFrom")
+LATE_FROM = float(_late[1])
 HYSTERESIS = 0.1
 TOLERANCE = 0.01
 LATE_CYCLES = 50

@@ -8,8 +8,17 @@
 | `wiring.txt` | `make wiring` | the commit named in its first line |
 | `iq_draws.txt` | `make iq-draws` | the commit named in its first line |
 | `dac_mismatch.md` | `signoff sim` of `dac_dc` with samples, then `bench/post/dac_mismatch.tcl` | commit a9bea37 at tt (with commit df80a58 for comparison), and an older record of commit 2f1fe62 |
-| `datasheet_plots.md`, with `doc/frequency_code.png`, `doc/iq_histogram.png`, `doc/wake_ss_cold.png` and their `.txt` caption data | `make datasheet-plots` (`doc/plots.py`) | commit fdc20e3, five `signoff sim` runs |
+| `datasheet_plots.md`, with `doc/frequency_code.png`, `doc/iq_histogram.png`, `doc/wake_ss_cold.png` and their `.txt` caption data | `make datasheet-plots` (`doc/plots.py`) | commit c20476a, five `signoff sim` runs, drawn with the `doc/plots.py` of the commit after it |
 | `design_benches.txt` | `make design-benches` | the working tree of commit ac384f8, before the core was drawn |
+
+## I/Q draws
+
+`make iq-draws` runs every row of the `iq` bench on two mismatch draws besides the sign-off's own. On commit
+b438122, with the former LO buffers, the third draw missed the row at ss_cold's 1.00 GHz code (-5.72 to 5.52
+degrees). The present record, of commit c20476a, meets every I/Q row on both draws, and the widest band is
+-3.80 to 3.94 degrees at ss_cold and code 73. Both records also show `frequency_spread` over its 2.5% at tt
+(2.70% then, 3.10% and 3.08% now), and the first showed `iq_sigma` at 1.21 degrees against 1.1. Both misses
+are listed in `signoff/pending` or were met again, as the table of the record shows.
 
 ## Crossings
 
