@@ -851,9 +851,18 @@ unchanged. Its gate grows from 2.52 to 2.94 um, so the 1.00 GHz code moves from 
 delays vary by 3.6 to 5.4 ps, and ``iq`` reads -3.42 to 3.94 degrees there (sigma 1.23) and -3.06 to 2.95
 degrees over 60 samples of another draw (seed 4, sigma 1.00).
 
-The rows judge the phase of the fundamental, the mean of the rising and falling crossings of each
-differential output, which cancels each buffer's duty-cycle error. Rising crossings alone give a sigma of
-2.54 degrees before and 2.01 degrees after on the sign-off draw at ss_cold.
+The rows judge the lag as the architecture defines it, with the rising and the falling crossings of each
+differential output averaged. That is the phase of the fundamental, which sets the mixer's image rejection:
+an output's duty-cycle error moves its two crossings in opposite directions and cancels. A single crossing
+keeps it. Over 100 samples of the sign-off's seeds at ss_cold and code 73 (``signoff sim`` of ``iq`` with
+``--samples 100`` on commit 3d7d645, the circuit of c20476a, 7.1 minutes on 8 cores with nothing else
+running), the averaged lag reads -3.18 to 3.10 degrees (mean -0.04, sigma 1.05). Rising crossings alone read
+-5.14 to 5.31 degrees (sigma 1.74) and falling ones -5.51 to 5.18 (sigma 1.78), from the same waveforms by a
+scratch script that is not kept; on the sign-off's 20 samples rising crossings alone gave a sigma of 2.54
+degrees with the former buffers and 2.01 with these. So the row is met on the figure that the architecture
+names, and a circuit judged on single crossings would miss it. The 3-sigma band of 20 samples moved by up to
+1.5 degrees between the three draws of ``runs/iq_draws.txt``, so ``iq_error_1ghz_ss_cold`` now takes 100
+samples, which adds about 40 ngspice-minutes to the sign-off.
 
 **Minimum wiring on a fast die.** ``make wiring`` (commit f6fb878, ``runs/wiring.txt``) gives 1037.5 MHz at
 code 127 at ss_cold with the maximum wiring, and 826.4 MHz at code 0 at ff_hot with the minimum, where the
