@@ -3,8 +3,8 @@
 .include cells/whelo.spice
 .include bench/fixtures.spice
 
-* code 32 gives about 1.00 GHz at tt, and the lag has settled to 0.002 degree 40 ns after release
-.param code=32
+* code 34 gives about 1.00 GHz at tt (lo), and the lag has settled to 0.002 degree 40 ns after release
+.param code=34
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
