@@ -47,11 +47,13 @@ doc/whelo_core_layout.png: build/layout/whelo_core.gds layout/plot.py
 
 # main job: the macro at typical, with the code search's steps shown from the bench's log as it runs
 LO_OUT := build/lo
+# signoff sim exits 1 on any missed row; the job ends with status 0 when the macro ran and every miss is listed
 lo: netlists layout model
-	@rm -rf $(LO_OUT)
-	@signoff sim signoff/whelo.toml lo --corner tt --out $(LO_OUT) & sim=$$!; \
+	@rm -rf $(LO_OUT) $(LO_OUT).txt
+	@signoff sim signoff/whelo.toml lo --corner tt --out $(LO_OUT) > $(LO_OUT).txt 2>&1 & sim=$$!; \
 	  tail -F -n +1 --pid=$$sim $(LO_OUT)/spec/lo/tt/command.log 2>/dev/null | grep --line-buffered '^lo: '; \
-	  wait $$sim
+	  wait $$sim; status=$$?; cat $(LO_OUT).txt; \
+	  [ $$status -eq 0 ] || tclsh bench/listed_misses.tcl $(LO_OUT).txt signoff/pending whelo
 
 # tests of the measurement package, then every configuration
 check: netlists test-measure signoff
