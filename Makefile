@@ -85,11 +85,11 @@ wiring: netlists layout model
 	@mkdir -p runs
 	@{ echo "# signoff sim of the wiring bench, written by make wiring at commit $$(git rev-parse --short HEAD)"; \
 	  echo "# Each run is judged against range_top_wiring, which is written for code 127 at ss_cold, so the"; \
-	  echo "# ff_hot runs at codes 0, 6 and 7 read as missed there; their bounds are range_low, code_step"; \
+	  echo "# ff_hot runs at codes 0 and 1 read as missed there; their bounds are range_low, code_step"; \
 	  echo "# and bottom_code_budget (code 0 at most 800 MHz)."; \
 	  status=0; \
 	  signoff sim signoff/whelo.toml wiring --corner ss_cold --at wiring=1 --at code=127 -j 1 --out build/wiring/max || status=1; \
-	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,6,7 -j 3 --out build/wiring/min || status=1; \
+	  signoff sim signoff/whelo.toml wiring --corner ff_hot --at wiring=-1 --at code=0,1 -j 2 --out build/wiring/min || status=1; \
 	  exit $$status; } 2>&1 | tee runs/wiring.txt; exit $${PIPESTATUS[0]}
 
 # every row of the iq bench on two mismatch draws besides the sign-off's own, recorded under runs/
