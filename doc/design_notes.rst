@@ -845,9 +845,10 @@ standard-Vt output PMOS did worse than the 7 um HVT one (1.60 against 1.35 degre
 the wire loads were added). Neither the copies nor the scratch deck are kept.
 
 The first inverter is now a standard-Vt PMOS of 1.68 um and an NMOS of 1.26 um, and the output stage is
-unchanged. Its gate grows from 2.52 to 2.94 um, so the 1.00 GHz code moves from 70 to 73 at ss_cold and from
-22 to 24 at ff_hot (``lo``), and code 127 at ss_cold with the maximum wiring falls from 1037.5 to 1028.9 MHz
-(``wiring``), all on the tree of commit c20476a. In the same copies of the sign-off draw at code 73 the edge
+unchanged. Its gate grows from 2.52 to 2.94 um, so the 1.00 GHz code moves from 70 to 73 at ss_cold, from
+22 to 24 at ff_hot and from 32 to 34 at tt (``lo``), and code 127 at ss_cold with the maximum wiring falls
+from 1037.5 to 1028.9 MHz (``wiring``), both on the tree of commit c20476a. ``iq`` now holds code 34 at tt.
+Active power at tt rises from 3.53 to 3.56 mW (``.ci/run`` of commit 5e56d81). In the same copies of the sign-off draw at code 73 the edge
 delays vary by 3.6 to 5.4 ps, and ``iq`` reads -3.42 to 3.94 degrees there (sigma 1.23) and -3.06 to 2.95
 degrees over 60 samples of another draw (seed 4, sigma 1.00).
 

@@ -227,6 +227,23 @@ what covers it now. Rows named here are rows of ``signoff/whelo.toml`` or of the
      - The leaner ring keeps the half-ring rotation, so each stage loads like its twin.
      - ``iq_error`` and ``iq_sigma`` at tt, and ``iq_error_slow`` (mean plus and minus 3 sigma within 5
        degrees over the 20 ``range_end`` samples at ss_cold and code 127).
+   * - R31
+     - At ss_cold's 1.00 GHz code the LO buffers' HVT input PMOS had little overdrive; one draw of 20 samples
+       read -5.72 to 5.52 degrees.
+     - serious
+     - Standard-Vt input PMOS, 1.26 um NMOS.
+     - ``iq_error_1ghz_ss_cold`` (100 samples), ``iq_error_1ghz_ff_hot``.
+   * - R35
+     - ``make lo`` in a fresh clone printed every figure and then ended in an error on the listed
+       ``active_power_budget``.
+     - moderate
+     - ``make lo`` ends with status 0 when the macro ran and every missed row is listed.
+     - ``tests/listed_misses.test``, and ``make lo`` in a fresh clone with an empty HOME.
+
+Cases R26 to R29, R33, R34 and R37 to R40 of the plan's review are not built yet, and each stands in
+``signoff/pending`` with what is missing. R32 stands there as ``frequency_spread_draws`` and R36 as
+``ci_time``. The repair of R31 takes the route of R41, gate overdrive rather than area, and the same sign-off
+run judges it against ``top_code_budget``, ``range_top_wiring`` and ``active_power``.
 
 Start-up guard
 --------------

@@ -23,8 +23,8 @@ schematics.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/whelo.toml` of commit 6aaf2de, run by `.ci/run` in a clean
-clone on 2026-12-21 (50.1 minutes on 8 cores). The core (ring, latches, tails and heads, start-up guard, LO
+Every figure below comes from `signoff run signoff/whelo.toml` of commit 5e56d81, run by `.ci/run` in a clean
+clone on 2026-12-22 (32.0 minutes on 8 cores with nothing else running). The core (ring, latches, tails and heads, start-up guard, LO
 buffers) is extracted from its Magic layout with capacitance only, and the bias, the DAC and the divider are
 schematics. The model rows run the Verilog-A model with the parameters that its block runs measured at the
 same corner. The whole table is in `runs/signoff_table.md`, and the datasheet (`doc/datasheet.md`) gives the
@@ -32,47 +32,49 @@ same figures for an integrator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 1000.5 (code 32) | 1000.3 (code 70) | 995.8 (code 22) | met |
-| active_power (mW) | at most 4 | 3.53 | | | met |
-| pd_current (uA) | at most 2 | | | 0.025 | met |
-| wake: PD release to within 1% (ns) | at most 150 | 41.2 | 42.7 | 47.2 | met |
-| range_low: lowest frequency, code 0 (MHz) | at most 1000 | 740.6 | 647.9 | 769.7 | met |
-| range_high: highest frequency, code 127 (MHz) | at least 1000 | 1431.6 | 1118.8 | 1658.4 | met |
-| code_step: largest adjacent step (MHz) | at most 15 | 9.1 | 7.3 | 11.2 | met |
-| iq_error: I/Q phase, 3 sigma of 20 seeds (deg) | -5 to 5 | -2.63 to 3.12 | | | met |
-| startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.89 | 89.90 | 89.89 | met |
-| cal_error: residual after calibration, model (MHz) | at most 20 | 1.08 (code 32) | 0.72 (code 71) | 3.51 (code 23) | met |
-| model_agreement: model against transistors over the codes (%) | at most 2 | 0.17 | 0.09 | 0.27 | met |
+| function_tt, function: LO after the code search (MHz) | 980 to 1020 | 1002.6 (code 34) | 1000.0 (code 73) | 1001.3 (code 24) | met |
+| active_power (mW) | at most 4 | 3.56 | | | met |
+| pd_current (uA) | at most 2 | | | 0.117 | met |
+| wake: PD release to within 1%, 1 pF on IREF (ns) | at most 150 | 40.9 | 42.8 | 46.7 | met |
+| range_low: lowest frequency, code 0 (MHz) | at most 1000 | 731.4 | 641.0 | 759.0 | met |
+| range_high: highest frequency, code 127 (MHz) | at least 1000 | 1418.0 | 1109.0 | 1641.6 | met |
+| code_step: largest adjacent step (MHz) | at most 15 | 9.1 | 7.1 | 11.1 | met |
+| iq_error: I/Q phase at code 34, 3 sigma of 20 seeds (deg) | -5 to 5 | -2.17 to 2.43 | | | met |
+| startup: Q behind I after a supply ramp (deg) | 45 to 135 | 89.90 | 89.90 | 89.89 | met |
+| cal_error: residual after calibration, model (MHz) | at most 20 | 0.99 (code 34) | 0.36 (code 74) | 0.58 (code 24) | met |
+| model_agreement: model against transistors over the codes (%) | at most 2 | 0.13 | 0.07 | 0.35 | met |
 | logic_bench: failed checks | 0 | 0 | | | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (ns) | at least 0 | 1.025, 0.195 | | | met |
-| wake_stretch (ns, stretch) | at most 80 | 41.2 | 42.7 | 47.2 | met |
-| pushing at code 32 (MHz per 100 mV, stretch) | at most 20 | 22.6 | | | missed |
+| wake_stretch (ns, stretch) | at most 80 | 40.9 | 42.8 | 46.7 | met with 1 pF on IREF, missed with none |
+| pushing at code 32 (MHz per 100 mV, stretch) | at most 20 | 22.1 | | | missed, listed in `signoff/pending` |
 
 The project's rows on the margin behind the binding rows, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| top_code_budget: code 127 at every corner (MHz) | at least 1100 | 1118.8 at ss_cold | met |
-| bottom_code_budget: code 0 at every corner (MHz) | at most 800 | 769.7 at ff_hot | met |
-| range_top_mismatch: code 127 at ss_cold, 20 seeds (MHz) | at least 1000 each | 1096.7 to 1136.7 | met |
-| range_top_3sigma: the same, mean less 3 sigma (MHz) | at least 1000 | 1095.2 | met |
-| range_top_wiring: code 127 at ss_cold, maximum wiring (MHz) | at least 1000 | 1037.5 | met |
-| iq_error_slow: I/Q at ss_cold and code 127, 20 seeds (deg) | -5 to 5 | -4.45 to 5.03 | missed, pending |
-| frequency_spread: LO at code 32 at tt, 20 seeds | at most 2.5% | 2.39% | met |
+| top_code_budget: code 127 at every corner (MHz) | at least 1100 | 1109.0 at ss_cold | met |
+| bottom_code_budget: code 0 at every corner (MHz) | at most 800 | 759.0 at ff_hot | met |
+| range_top_mismatch: code 127 at ss_cold, 20 seeds (MHz) | at least 1000 each | 1095.0 to 1127.7 | met |
+| range_top_3sigma: the same, mean less 3 sigma (MHz) | at least 1000 | 1084.0 | met |
+| range_top_wiring: code 127 at ss_cold, maximum wiring (MHz) | at least 1000 | 1028.9 | met |
+| iq_error_slow: I/Q at ss_cold and code 127, 20 seeds (deg) | -5 to 5 | -3.62 to 4.18 | met |
+| iq_error_1ghz_ss_cold: I/Q at ss_cold and code 73, 100 seeds (deg) | -5 to 5 | -3.18 to 3.10 | met |
+| iq_error_1ghz_ff_hot: I/Q at ff_hot and code 24, 20 seeds (deg) | -5 to 5 | -1.49 to 1.62 | met |
+| frequency_spread: LO at code 34 at tt, 20 seeds | at most 2.5% | 2.44% | met on this draw, listed in `signoff/pending` for others |
 | itail_spread: ITAIL at code 0 at tt, 20 seeds | at most 2.5% | 1.89% | met |
-| guard_quiet_mismatch: filter peak at ff_hot, 20 seeds (VDD) | at most 0.3 | 0.055 | met |
-| active_power_budget: active power at tt (mW) | at most 3.4 | 3.53 | missed, pending |
+| guard_quiet_mismatch: filter peak at ff_hot, 20 seeds (VDD) | at most 0.3 | 0.018 | met |
+| active_power_budget: active power at tt (mW) | at most 3.4 | 3.56 | missed, pending |
 
 Every other row of the project is met in the same run. The guard restarts the ring from both stuck states at
 codes 0 and 127 at every corner. The four planted faults of this configuration
 are caught: `latch_shares_main_pair` by `stage_rise` (0.61 at tt and 0.70 at ff_hot, though 0.77 at
 ss_cold), `common_mode_tied_low` by `startup_stuck_swing` (the LO swing stays below 1e-9 of VDD),
 `cal_window_short` (every window one CLK32 cycle short) by `logic_bench`, and `dac_offset_double` (the DAC's
-offset source at twice its width) by `cal_error`, because code 0 then runs at 1180 MHz at tt and 1318 MHz at
+offset source at twice its width) by `cal_error`, because code 0 then runs at 1167 MHz at tt and 1303 MHz at
 ff_hot and the calibration ends in RANGE_ERROR. At ss_cold the doubled offset still leaves 1.00 GHz inside
-the range (residual 1.96 MHz), so that fault is caught at two corners of three. In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS,
+the range (residual 1.60 MHz), so that fault is caught at two corners of three. In `signoff/whelo_core.toml` the drawn core is clean in DRC and LVS,
 covers 11524 um2, and its planted fault `crossover_outside` is caught by `core_lag`.
 
 ## Model
@@ -125,8 +127,8 @@ the image lacks, so install it once with `python3 -m pip install --user matplotl
 
 | Command | What it does |
 |---|---|
-| `make lo` | netlists the cells, draws the core and runs the whole macro at tt: code search for 1.00 GHz, wake-up, power |
-| `make check` | the measurement tests, then `signoff run` on every configuration in `signoff/` (CI runs this) |
+| `make lo` | netlists the cells, draws the core and runs the whole macro at tt: code search for 1.00 GHz, wake-up, power; it ends with status 0 when the macro ran and every missed row is listed in `signoff/pending` (`bench/listed_misses.tcl`) |
+| `make check` | the tests in `tests/`, then `signoff run` on every configuration in `signoff/` (CI runs this) |
 
 Other targets: `make model` compiles the Verilog-A model, `make layout` draws the core into `build/layout`, `make plot` draws its picture
 (`doc/whelo_core_layout.png`, with the Python of `$PYTHON_EXE`, which has the klayout module), and `make
@@ -138,12 +140,14 @@ commit fdc20e3 with other work on the machine, and about 55 minutes at commit cc
 a slow die with the kit's maximum wiring, and at code 0 and the largest step on a fast die with its minimum,
 and writes `runs/wiring.txt`.
 
-`make lo` prints each step of its code search as it goes (`lo: code  64 gives 1120.22 MHz`, then the bit
-kept or dropped) and took 17 minutes on this machine at commit 3c4ccc1, one ngspice run at a time on the
-extracted core. `make check` aims at 30 minutes on 8 cores, and took 50.1 minutes in the run of the results
-above (64.6 minutes at commit 4aa9595, before the changes listed in the design notes, Margin rows and
-Benches), so its time is listed in `signoff/pending`. CI stops a run at 120 minutes, which is CI's own limit and not one
-of the specification. `make design-benches` runs the single-block design benches of `bench/design.toml` and
+`make lo` prints each step of its code search as it goes (`lo: code  64 gives 1181.68 MHz`, then the bit
+kept or dropped), one ngspice run at a time on the extracted core, and then every row it judged. In a fresh
+clone of commit 3ef17cd with an empty HOME and nothing else running it took 4.6 minutes and ended with status
+0, with `active_power_budget` reported as missed and listed. `make check` aims at 30 minutes on 8 cores.
+`.ci/run` took 32.0 minutes in the run of the results above with nothing else on the machine (its own runs
+kept the load average near 8, with peaks to 17), and 28.7 minutes the same way at commit 69a773e. It spent
+232 CPU-minutes (user and system time), while a machine of 2 cores needs CI within 120, so its time is listed
+in `signoff/pending`. CI stops a run at 120 minutes, which is CI's own limit and not one of the specification. `make design-benches` runs the single-block design benches of `bench/design.toml` and
 the R1 and R3 benches at every corner and records them in `runs/design_benches.txt`.
 
 ## Layout of the project
@@ -157,7 +161,7 @@ the R1 and R3 benches at every corner and records them in `runs/design_benches.t
 | `model/` | the Verilog-A DCO model |
 | `bench/` | ngspice decks, the `lo`, `dco`, `cal`, `wiring`, `logic` and `flow` benches in Tcl with their library, the logic's testbenches, post scripts and bench fixtures |
 | `measure/` | the Tcl measurement package that every frequency, phase and settling figure comes from |
-| `tests/` | tcltest suite of the measurement package, its cases and the planted faults |
+| `tests/` | tcltest suites of the measurement package and of the verdict of `make lo`, their cases and the planted faults |
 | `layout/` | the Magic Tcl script that draws the core, and the script of its plot |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review table, design notes, and the datasheet's plots with their script |

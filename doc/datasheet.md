@@ -30,7 +30,7 @@ again whenever a stage's outputs sit at one level for a few periods.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
-| IREF | input | 20 uA sunk into the macro from a PMOS reference mirror. The pin sits one PMOS VSG above VSS (1.00 to 1.10 V over the corners), and the reference must hold its current there. In power-down that PMOS opens, so the pin floats up to the reference's compliance and draws nothing. |
+| IREF | input | 20 uA sunk into the macro from a PMOS reference mirror. The pin sits one PMOS VSG above VSS (1.00 to 1.10 V over the corners), and the reference must hold its current there. In power-down that PMOS opens, so the pin floats up to the reference's compliance and draws nothing. Its charge is dumped into the bias at release, so the wake-up follows the capacitance on the pin. The wake-up figures are for 1 pF. With none the wake-up misses the 80 ns stretch goal, and with 10 pF it fails the 150 ns limit. |
 | PD | input | high powers down every branch and forces every internal node to a rail |
 | CODE[6:0] | input | DAC code, CODE[6] is the MSB, frequency rises with code |
 | LOIP, LOIN, LOQP, LOQN | output | rail-to-rail LO for 50 fF each, Q lags I by 90 degrees |
@@ -59,6 +59,7 @@ again whenever a stage's outputs sit at one level for a few periods.
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Reference current into IREF | | 20 | | uA |
+| Capacitance on IREF (reference output, line and pin) | | 1 | | pF |
 | Load on each LO output | | 50 | | fF |
 | CLK32 frequency | | 32.000 | | MHz |
 
@@ -71,62 +72,65 @@ ss_cold and to its minimum at ff_hot.
 ## Electrical characteristics
 
 The figures below come from `signoff run signoff/whelo.toml`, run by `.ci/run` on a clean clone of commit
-6aaf2de. Typ is the tt corner, and min and max are taken over the three corners. The source column says what
+5e56d81. Typ is the tt corner, and min and max are taken over the three corners. The source column says what
 was simulated. "Extracted" is the whole macro with the core extracted from its layout (capacitance only) and
 the bias, DAC and divider as schematics with the top level's wire estimates. "Model" is the Verilog-A model
 with the parameters that its own block runs measured at that corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| LO frequency after the code search | code found by the bench's own search (70, 32 and 22) | 995.8 | 1000.5 | 1000.5 | MHz | extracted |
-| Frequency at code 0 | | 647.9 | 740.6 | 769.7 | MHz | extracted |
-| Frequency at code 127 | | 1118.8 | 1431.6 | 1658.4 | MHz | extracted |
-| Largest step between adjacent codes | all 127 steps, each read 22 ns after the code changes | 7.3 | 9.1 | 11.2 | MHz | extracted |
-| Wake-up time | PD release to within 1% of the settled frequency | 41.2 | 41.2 | 47.2 | ns | extracted |
-| I-to-Q lag | nominal devices, 1.00 GHz code | 89.88 | 89.89 | 89.90 | deg | extracted |
-| I/Q phase error | tt, 20 mismatch seeds, mean minus and plus 3 sigma | -2.63 | 0.24 | 3.12 | deg | extracted |
-| LOIP duty cycle | time above VDD/2, 1.00 GHz code | 58.4 | 58.4 | 60.8 | % | extracted |
+| LO frequency after the code search | code found by the bench's own search (73, 34 and 24) | 1000.0 | 1002.6 | 1002.6 | MHz | extracted |
+| Frequency at code 0 | | 641.0 | 731.4 | 759.0 | MHz | extracted |
+| Frequency at code 127 | | 1109.0 | 1418.0 | 1641.6 | MHz | extracted |
+| Largest step between adjacent codes | all 127 steps, each read 22 ns after the code changes | 7.1 | 9.1 | 11.1 | MHz | extracted |
+| Wake-up time | PD release to within 1% of the settled frequency, 1 pF on IREF | 40.9 | 40.9 | 46.7 | ns | extracted |
+| I-to-Q lag | nominal devices, 1.00 GHz code | 89.88 | 89.89 | 89.92 | deg | extracted |
+| I/Q phase error | tt, code 34, 20 mismatch seeds, mean minus and plus 3 sigma (typ is the mean) | -2.17 | 0.13 | 2.43 | deg | extracted |
+| I/Q phase error | ss_cold, code 73, 100 mismatch seeds, the same | -3.18 | -0.04 | 3.10 | deg | extracted |
+| I/Q phase error | ff_hot, code 24, 20 mismatch seeds, the same | -1.49 | 0.07 | 1.62 | deg | extracted |
+| LOIP duty cycle | time above VDD/2, 1.00 GHz code | 57.9 | 57.9 | 57.9 | % | extracted |
 | DIV ratio | at the 1.00 GHz code and at code 127 | 16 | 16 | 16 | | extracted |
-| Active power | 1.00 GHz, bench reference branch included | 2.74 | 3.53 | 4.60 | mW | extracted |
-| Power-down current | ff_hot only | | | 0.025 | uA | extracted |
-| Supply pushing | tt only, code 32 | | 22.6 | | MHz per 100 mV | extracted |
-| Model against transistors | largest difference over the 128 codes | 0.09 | 0.17 | 0.27 | % | model and extracted |
-| Residual after calibration | TARGET 250 | 0.72 | 1.08 | 3.51 | MHz | model |
+| Active power | 1.00 GHz, bench reference branch included | 2.77 | 3.56 | 4.67 | mW | extracted |
+| Power-down current | ff_hot only | | | 0.117 | uA | extracted |
+| Supply pushing | tt only, code 32 | | 22.1 | | MHz per 100 mV | extracted |
+| Model against transistors | largest difference over the 128 codes | 0.07 | 0.13 | 0.35 | % | model and extracted |
+| Residual after calibration | TARGET 250 | 0.36 | 0.99 | 0.99 | MHz | model |
 
 The specification limits active power at tt only (4 mW). The project's own budget of 3.4 mW, 15% below it,
-is missed at 3.53 mW and listed in `signoff/pending`. At ff_hot, 1.98 V and 70 C the macro draws 4.60 mW.
+is missed at 3.56 mW and listed in `signoff/pending`. At ff_hot, 1.98 V and 70 C the macro draws 4.67 mW.
 Supply pushing misses its 20 MHz per 100 mV stretch goal, because the ring's frequency at a fixed current
 rises with VDD. The code should therefore be recalibrated after a large change of supply.
 
-The LO duty cycle is above 50% at every corner. LOIP and LOIN are both above VDD/2 for about 8 to 11% of a
-period around each crossing, which a passive mixer with complementary switches will see as overlap.
+The LO duty cycle is above 50% at every corner. LOIP and LOIN are both above VDD/2 for about 8% of a period
+around each crossing, which a passive mixer with complementary switches will see as overlap.
 
 ### Margin on a slow die
 
 The rows below look past the nominal die (same run as above). The wiring spread comes from the `wiring` bench,
 which scales every extracted capacitor of the core by 1.212, the kit's largest ratio of maximum to nominal
 wiring capacitance, or by 0.834, its smallest ratio of minimum to nominal. With the minimum wiring code 0
-runs at 826.4 MHz at ff_hot, above the project's 0.80 GHz budget for code 0, while the largest step stays
+runs at 814.6 MHz at ff_hot, above the project's 0.80 GHz budget for code 0, while the largest step stays
 within the specification's 15 MHz.
 
 | Parameter | Conditions | Min | Mean | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency at code 127 | ss_cold, 20 mismatch seeds | 1096.7 | 1121.8 | 1136.7 | MHz | extracted |
-| Frequency at code 127 | ss_cold, the kit's maximum wiring | | 1037.5 | | MHz | extracted |
-| Frequency at code 0 | ff_hot, the kit's minimum wiring (`make wiring`, `runs/wiring.txt`) | | 826.4 | | MHz | extracted |
-| Step from code 6 to 7 | the same, the largest step of ff_hot | | 11.4 | | MHz | extracted |
-| Frequency at code 127 | slow process, 1.98 V, 0 C | | 1440.8 | | MHz | extracted |
-| Frequency at code 0 | fast process, 1.62 V, 70 C | | 798.8 | | MHz | extracted |
-| I/Q phase error | ss_cold, code 127, 20 mismatch seeds, mean minus and plus 3 sigma | -4.45 | 0.29 | 5.03 | deg | extracted |
-| LO frequency spread, sigma over mean | tt, code 32, 20 mismatch seeds | | 2.39 | | % | extracted |
+| Frequency at code 127 | ss_cold, 20 mismatch seeds | 1095.0 | 1113.7 | 1127.7 | MHz | extracted |
+| Frequency at code 127 | ss_cold, the kit's maximum wiring | | 1028.9 | | MHz | extracted |
+| Frequency at code 0 | ff_hot, the kit's minimum wiring (`make wiring` of commit 0ff7315, `runs/wiring.txt`) | | 814.6 | | MHz | extracted |
+| Step from code 0 to 1 | the same, the largest step of ff_hot | | 11.7 | | MHz | extracted |
+| Frequency at code 127 | slow process, 1.98 V, 0 C | | 1427.4 | | MHz | extracted |
+| Frequency at code 0 | fast process, 1.62 V, 70 C | | 788.2 | | MHz | extracted |
+| I/Q phase error | ss_cold, code 127, 20 mismatch seeds, mean minus and plus 3 sigma | -3.62 | 0.28 | 4.18 | deg | extracted |
+| LO frequency spread, sigma over mean | tt, code 34, 20 mismatch seeds | | 2.44 | | % | extracted |
 | ITAIL spread, sigma over mean | tt, code 0, 20 mismatch seeds | | 1.89 | | % | schematic |
-| Guard filter peak while running | ff_hot, code 0's current, 20 mismatch seeds | 0.005 | 0.019 | 0.055 | VDD | extracted |
+| Guard filter peak while running | ff_hot, code 0's current, 20 mismatch seeds | 0.005 | 0.008 | 0.018 | VDD | extracted |
 
-The I/Q error at ss_cold and code 127 exceeds the 5 degrees that the specification sets for the I/Q error by
-0.03 degree at mean plus 3 sigma, and is listed in `signoff/pending`. At the 1.00 GHz code at tt it stays within -2.63 to 3.12 degrees.
-At the 1.00 GHz code of ss_cold (70) the I/Q error exceeds 5 degrees. The sign-off's own draw reads -4.27 to
-4.83 degrees there, but the third of three draws reads -5.72 to 5.52 degrees (`make iq-draws` of commit
-b438122, `runs/iq_draws.txt`).
+The I/Q error stays within the specification's 5 degrees at code 127 on a slow die (-3.62 to 4.18 degrees)
+and at each corner's 1.00 GHz code (table above), where 100 samples at ss_cold read -3.18 to 3.10 degrees. The
+error is the lag of the fundamental, with the rising and falling crossings of each differential output
+averaged. Taken on one kind of crossing alone, the same 100 samples at ss_cold spread to -5.14 to 5.31
+degrees (rising) and -5.51 to 5.18 degrees (falling), because each output's duty-cycle error moves its two
+crossings in opposite directions; a load that switches on one edge only would see that wider spread.
 
 ### Calibration logic
 
@@ -139,7 +143,7 @@ b438122, `runs/iq_draws.txt`).
 | Routing and DRC violations | 0 |
 | Self-checking testbench failures, unknown outputs after reset | 0, 0 |
 
-The flow constrains CLK32 at 31.25 ns and DIV at 8.0 ns, about 20% faster than DIV at code 127 at ff_hot (1658 MHz over 16, `dco` of commit fe2745c).
+The flow constrains CLK32 at 31.25 ns and DIV at 8.0 ns, about 18% faster than DIV at code 127 at ff_hot (1641.6 MHz over 16, run of the table above).
 
 ## Calibration
 
@@ -171,14 +175,14 @@ corner, with CLK32 at 32.000 MHz through a sky130hd buffer and DIV into one sky1
 
 | Corner | Final code | Model frequency (MHz) | Residual (MHz) |
 |---|---|---|---|
-| tt | 32 | 998.92 | 1.08 |
-| ss_cold | 71 | 1000.72 | 0.72 |
-| ff_hot | 23 | 1003.51 | 3.51 |
+| tt | 34 | 1000.99 | 0.99 |
+| ss_cold | 74 | 1000.36 | 0.36 |
+| ff_hot | 24 | 999.42 | 0.58 |
 
 Each residual is within half a code step plus one count (4 MHz), as the search intends (same run as the table
-above). The final codes differ by one from those that the `lo` bench finds on transistors (32, 70 and 22) at
-ss_cold and ff_hot. The model has no divider load, and one count of 4 MHz spans more than one code step at
-ss_cold (3.0 MHz a code there).
+above). The final code at ss_cold differs by one from the 73 that the `lo` bench finds on transistors, and
+those at tt (34) and ff_hot (24) agree. The model has no divider load, and one count of 4 MHz spans more than
+one code step at ss_cold.
 
 ## Wake-up
 
@@ -188,12 +192,12 @@ fundamental mode, first fast and then settling as its head line settles.
 
 ![Wake-up at ss_cold](wake_ss_cold.png)
 
-The diagram is the `lo` bench's wake-up run at ss_cold on the extracted core of commit cc94aaa, at code 117
-from its own search (`make datasheet-plots`, recorded in `runs/datasheet_plots.md`). It shows the core before
-the leaner ring and the strong-inversion bias, and has not been redrawn since. There PD falls at 20.4 ns, the
-ring's first edge comes about 10 ns later, the first cycles run near 1170 MHz while the head line is still
-high, and the frequency is within 1% of its settled 999.8 MHz 40.3 ns after the release. The present core
-wakes in 41.2 to 47.2 ns over the corners (table above). The model's wake-up is a first-order rise of the DAC
+The diagram is the `lo` bench's wake-up run at ss_cold on the extracted core of commit c20476a, at code 73
+from its own search, with 1 pF on IREF (`make datasheet-plots`, recorded in `runs/datasheet_plots.md`). PD
+falls at 20.5 ns. LOIN falls about 3 ns later and rises again near 50 ns, LOIP pulses once near 30 ns, and
+the ring runs from about 62 ns; its frequency is within 1% of the settled 1000.0 MHz 42.8 ns after the
+release. The present core wakes in 40.9 to 46.7 ns over the corners with 1 pF on IREF (table above). The
+model's wake-up is a first-order rise of the DAC
 current with the bias and DAC's own time constant, so it starts low and has no start-up delay, and it is meant
 for the calibration and not for wake-up figures.
 
@@ -202,28 +206,30 @@ for the calibration and not for wake-up figures.
 ![Frequency against code](frequency_code.png)
 
 The curves are the `dco` bench's transistor sweep at each corner with the model dashed over them, from the
-same plot run on the core before the leaner ring, when code 127 gave only 1008.5 MHz at ss_cold. They have not
-been redrawn. The present sweep reads each code 22 ns after it changes and gives 647.9 to 1118.8 MHz at
-ss_cold, 740.6 to 1431.6 MHz at tt and 769.7 to 1658.4 MHz at ff_hot (run of the table above), so 1.00 GHz
-lies inside the range at every corner and code 127 meets the 1.10 GHz budget at every corner.
+same plot run of commit c20476a. The sweep reads each code 22 ns after it changes and gives 641.0 to 1109.0
+MHz at ss_cold, 731.4 to 1418.0 MHz at tt and 759.0 to 1641.6 MHz at ff_hot, as in the run of the table
+above, so 1.00 GHz lies inside the range at every corner. Code 127 meets the 1.10 GHz budget at every corner,
+at ss_cold by only 0.8%.
 
 ## I/Q phase under mismatch
 
 ![I/Q phase error](iq_histogram.png)
 
-The histogram is the `iq` bench of the same plot run, at tt and code 40 on the core before the leaner ring,
-and has not been redrawn. The present core at its 1.00 GHz code (32) gives over the same 20 seeds a mean
-error of 0.24 degree and a sigma of 0.96 degree, so the mean plus and minus 3 sigma lies between -2.63 and
-3.12 degrees against the specification's 5 degrees. The same run spreads the untrimmed frequency at code 32
-from 934 to 1036 MHz (sigma 23.8 MHz, 2.39% of the mean), which the calibration absorbs at tt. On a slow die
-the spread matters at the top of the range: at ss_cold every one of 20 seeds still reaches 1.00 GHz at code
-127 (lowest 1096.7 MHz, mean less 3 sigma 1095.2 MHz), and so does the nominal die with the kit's maximum
-wiring (1037.5 MHz), so the calibration finds 1.00 GHz on those dies too.
+The histogram is the `iq` bench of the same plot run, at tt and code 32 (mean 0.13 degree, sigma 0.76
+degree). The bench now holds code 34, tt's 1.00 GHz code, where the same 20 seeds give a mean of 0.13 degree
+and a sigma of 0.77 degree, so the mean plus and minus 3 sigma lies between -2.17 and 2.43 degrees against the
+specification's 5 degrees. The same run spreads the untrimmed frequency at code 34 by 2.44% (sigma over
+mean), which the calibration absorbs at tt. On a slow die the spread matters at the top of the range: at
+ss_cold every one of 20 seeds still reaches 1.00 GHz at code 127 (lowest 1095.0 MHz, mean less 3 sigma 1084.0
+MHz), and so does the nominal die with the kit's maximum wiring (1028.9 MHz), so the calibration finds
+1.00 GHz on those dies too.
 
 ## Layout
 
 The core (ring, latches, tails and heads, start-up guard and LO buffers) is drawn in Magic and covers
-11524 um2 (`signoff run signoff/whelo_core.toml` of commit 1a74df5). The bias, the DAC and the divider are schematics, and their figures here include the top level's
-wire estimates between the blocks.
+11524 um2 (`signoff run signoff/whelo_core.toml` in the same `.ci/run`). The bias, the DAC and the divider are schematics, and their figures here include the top level's
+wire estimates between the blocks. The core's schematic carries no wire capacitance, so it runs far faster
+than the drawn core and 1.00 GHz lies outside its code range. The LO figures are those of the extracted core,
+and a simulation of the macro needs the core's extracted netlist.
 
 ![Core layout](whelo_core_layout.png)

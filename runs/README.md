@@ -2,7 +2,7 @@
 
 | File | Written by | Run |
 |---|---|---|
-| `signoff_table.md` | `signoff run signoff/whelo.toml`, its `spec/table.md` | `.ci/run` of commit 6aaf2de in a clean clone |
+| `signoff_table.md` | `signoff run signoff/whelo.toml`, its `spec/table.md` | `.ci/run` of commit 5e56d81 in a clean clone |
 | `dco_codes_tt.csv`, `dco_codes_ss_cold.csv`, `dco_codes_ff_hot.csv` | the post script of the `dco` deck of commit 3a27248, frequency of every code in MHz, extracted core before the leaner ring; kept as the source of the logic testbench's curves (`tests/cases/cal_curves.tcl`) | `.ci/run` of commit 3a27248 in a clean clone, bench `dco` |
 | `crossings.md` | `make crossings` (`bench/crossings.tcl`) | commit 23cf41a |
 | `wiring.txt` | `make wiring` | the commit named in its first line |
@@ -16,9 +16,10 @@
 `make iq-draws` runs every row of the `iq` bench on two mismatch draws besides the sign-off's own. On commit
 b438122, with the former LO buffers, the third draw missed the row at ss_cold's 1.00 GHz code (-5.72 to 5.52
 degrees). The present record, of commit c20476a, meets every I/Q row on both draws, and the widest band is
--3.80 to 3.94 degrees at ss_cold and code 73. Both records also show `frequency_spread` over its 2.5% at tt
-(2.70% then, 3.10% and 3.08% now), and the first showed `iq_sigma` at 1.21 degrees against 1.1. Both misses
-are listed in `signoff/pending` or were met again, as the table of the record shows.
+-3.80 to 3.94 degrees at ss_cold and code 73. Both records hold the `iq` bench at code 32 at tt, its 1.00 GHz
+code before the LO buffer change (it now holds 34). Both also show `frequency_spread` over its 2.5% at tt
+(2.70% then, 3.10% and 3.08% now), and the first showed `iq_sigma` at 1.21 degrees against 1.1. The first
+miss is listed in `signoff/pending` as `frequency_spread_draws`, and the second was met on the later record.
 
 ## Crossings
 
