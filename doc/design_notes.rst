@@ -861,9 +861,10 @@ running), the averaged lag reads -3.18 to 3.10 degrees (mean -0.04, sigma 1.05).
 -5.14 to 5.31 degrees (sigma 1.74) and falling ones -5.51 to 5.18 (sigma 1.78), from the same waveforms by a
 scratch script that is not kept; on the sign-off's 20 samples rising crossings alone gave a sigma of 2.54
 degrees with the former buffers and 2.01 with these. So the row is met on the figure that the architecture
-names, and a circuit judged on single crossings would miss it. The 3-sigma band of 20 samples moved by up to
-1.5 degrees between the three draws of ``runs/iq_draws.txt``, so ``iq_error_1ghz_ss_cold`` now takes 100
-samples, which adds about 40 ngspice-minutes to the sign-off.
+names, and a circuit judged on single crossings would miss it. The 3-sigma band of 20 samples at code 73
+moved by up to 1.5 degrees between the sign-off's draw (-3.42 to 3.94) and the two of ``runs/iq_draws.txt``
+(-3.80 to 3.94 and -2.66 to 2.49), so ``iq_error_1ghz_ss_cold`` now takes 100 samples, which adds about 40
+ngspice-minutes to the sign-off.
 
 **Minimum wiring on a fast die.** ``make wiring`` (commit f6fb878, ``runs/wiring.txt``) gives 1037.5 MHz at
 code 127 at ss_cold with the maximum wiring, and 826.4 MHz at code 0 at ff_hot with the minimum, where the
