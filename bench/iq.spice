@@ -3,7 +3,7 @@
 .include cells/whelo.spice
 .include bench/fixtures.spice
 
-* code 34 gives about 1.00 GHz at tt (lo), and the lag has settled to 0.002 degree 40 ns after release
+* code 34 gives about 1.00 GHz at tt (lo); PD falls at 10 ns and the post script reads the lag from 80 to 110 ns
 .param code=34
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
